@@ -1,0 +1,25 @@
+PYTHON ?= python3
+VENV := .venv
+
+.PHONY: views signoff test venv
+
+views:
+	cargo run --release --locked --bin stitchcells -- build
+
+# Both configurations are judged even when the first one fails
+signoff: views
+	status=0; \
+	signoff run signoff/prims.toml || status=1; \
+	signoff run signoff/cccdta.toml || status=1; \
+	exit $$status
+
+test: views venv
+	cargo test --release --locked
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider python/tests
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: python/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
+	touch $@

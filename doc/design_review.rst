@@ -1,0 +1,223 @@
+Design review
+=============
+
+This file keeps every failing case found in a design review of the CCCDTA and
+its primitives, with its severity, the fix or the reason there is none, and the
+test or run that covers it. It grows with every later review, and work that
+changes the architecture gets a review before it lands. Where the covering work
+belongs to a later issue, the row says "not built yet" and names that issue by
+its title.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Candidate A (PMOS common gate, NMOS then PMOS mirror on each ``p``
+       path) at tt 27 C and tt 125 C, IB1 = 20 uA, ``z`` into 1 kOhm at
+       0.9 V. With mirrors sized for matching (NMOS 12/3, PMOS 36/3), bw_p is
+       26 MHz against 94 MHz for bw_n. A 16/2 into 32/2 chain reaches 50.6 MHz
+       at 27 C but only 44.5 MHz at 125 C. At a mirror sigma of 1.07% to
+       1.26%, four 20 uA paths give 1.25 uA to 1.76 uA of offset at three
+       sigma, and unequal drain voltages add a systematic -0.77 uA.
+     - high
+     - The topology is chosen by a study at schematic level, over all corners
+       and the 40-sample Monte Carlo, before any layout. It sets candidate A
+       against candidate B (at most one mirror per signal path), keeps a
+       budget per device (area, gm/Id, offset share, node pole) from the
+       kit's mismatch constants and equalises mirror drain voltages. The
+       chosen candidate must show bw_p and bw_n of at least 55 MHz at
+       tt 125 C and a three sigma offset of at most 1.2 uA.
+     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
+       netlist of record".
+   * - D2
+     - The headroom study at tt 125 C. The common-gate device has a Vsd of
+       0.111 V against a Vdsat of 0.119 V, so it is in triode, although a
+       margin of 0.15 V had been assumed everywhere.
+     - medium
+     - The 0.15 V claim is withdrawn. The topology study prints Vds minus
+       Vdsat for every device at every corner and requires at least 50 mV.
+     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
+       netlist of record".
+   * - D3
+     - The ``dc`` bench at any corner, In = +10 uA, ``p`` open. The chord
+       gain (Iz(I) - Iz(0)) / I gives alpha_n near -1.0 and lin_err_pct near
+       200% on a correct circuit, while the locked row expects +1.
+     - high
+     - alpha_n is taken as -(Iz(In) - Iz(0)) / In, and lin_err_pct takes the
+       ``n`` side the same way. A unit test feeds the figure code a worked
+       case of each sign.
+     - Not built yet. "CCCDTA benches over corners and Monte Carlo, the
+       sizing agreement and the netlist faults".
+   * - D4
+     - The planted M22/M23 fault that swaps ``z`` and ``vref`` in the
+       ``.subckt`` line, with ``fails = "lvs"``. Netgen reports "Circuits
+       match uniquely" for two netlists that differ only in port order, and
+       the extracted netlist inherits the schematic's order, so the fault is
+       missed and the faults check fails.
+     - high
+     - Every ``[[cell]]`` lists its ``ports`` in order, which makes LVS check
+       the port order. The ``.subckt`` swap then fails ``lvs``, and a second
+       fault entry that swaps the gate nets on the two instance lines also
+       fails ``lvs``.
+     - Not built yet. The port lists and both fault entries are written at
+       schematic level in "CCCDTA benches over corners and Monte Carlo, the
+       sizing agreement and the netlist faults", and they are judged by
+       ``lvs`` in "CCCDTA layout from primitives: DRC, LVS, extraction and
+       re-simulation".
+   * - D5
+     - ``HOME=$(mktemp -d) bash .ci/run`` stops at the first cargo call.
+       cargo and rustc are rustup proxies whose toolchains sit in the root
+       user's rustup home, so rustup finds no default, and no toolchain can
+       be downloaded in CI. The xschem rc file also sits in the root user's
+       home.
+     - high
+     - ``.ci/run`` points RUSTUP_HOME at the installed rustup home, keeps
+       CARGO_HOME inside the build folder, pins the installed toolchain in
+       ``rust-toolchain.toml`` and calls xschem with the kit's ``--rcfile``.
+     - ``.ci/run`` of "Primitives I: transistor with fingers and guard rings,
+       signed off in CI", run once as ``HOME=$(mktemp -d) bash .ci/run`` on a
+       clean clone. To be run before this issue closes, and the closing note
+       of the issue records the result.
+   * - D6
+     - Writing the netlist of record for candidate A. Its ``z`` paths need
+       twelve devices where the paper gives eight numbers, and the M17 fault
+       was named "spec:alpha_n or spec:alpha_p", which no single
+       ``[[fault]]`` entry can express.
+     - medium
+     - The topology study ends with a full device map (number, type, size,
+       role and path). New devices are numbered from M26 upward, unused
+       numbers are noted in the netlist, and M17 stays the output of an
+       ``n``-path mirror, so its fault fails ``spec:alpha_n`` alone.
+     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
+       netlist of record".
+   * - D7
+     - A ``[[fault]]`` with ``build = "make"`` applied its patch and then ran
+       a whole block sign-off, which planted the faults again. One level
+       alone costs about 90 minutes, and ``.ci/run`` ran the block two or
+       three times.
+     - high
+     - The Makefile targets are split so that no fault build and no test
+       target runs a sign-off.
+     - The Makefile of "Primitives I: transistor with fingers and guard rings,
+       signed off in CI". ``make views`` builds views only and is the build of
+       every fault, ``make signoff`` runs ``signoff run`` once per
+       configuration, and ``make test`` runs no sign-off. The stage times
+       printed by ``.ci/run`` show any repeat.
+   * - D8
+     - alpha_p is met and its pending row dropped, then falls to 0.93 after a
+       change. A locked ``cccdta:*`` lets the project list
+       ``cccdta:spec:alpha_p`` again, and CI lets the change land. The rule
+       that allowed only ``tool:`` rows to be added also blocked the
+       ``ROW/schematic``, ``drc`` and ``lvs`` rows that the first bench and
+       the layout need.
+     - high
+     - The locked list names every check and row, ``ROW/schematic``
+       included, with no wildcard on a configuration. The project drops and
+       narrows rows, and met rows are removed from the locked list at each
+       review.
+     - The locked pending list, copied from the lock in "Primitives I:
+       transistor with fingers and guard rings, signed off in CI", and
+       ``signoff run``, which compares the lock in every run.
+   * - D9
+     - A mirror L changed by exactly 1% passes LVS (0.1515 um against
+       0.15 um). Contacted fingers sit 0.28 um apart, wider than the 0.21 um
+       poly spacing rule, so cutting the generator's poly spacing may move no
+       shape at all.
+     - high
+     - The L patch uses the smallest 5 nm step above 1% (10 nm at
+       L = 0.5 um). The poly patch cuts a gap that is drawn at its minimum,
+       and its test confirms that the patched GDS differs from the clean one.
+     - Not built yet. "Primitives II: matched mirror, differential pair and
+       device array, with the geometry test and the layout check" brings the
+       poly-spacing fault with its GDS difference test and the mirror L step
+       on the primitives. "CCCDTA layout from primitives: DRC, LVS,
+       extraction and re-simulation" brings the mirror-L fault on the block.
+   * - D10
+     - tt -40 C with IB2 taken from an NMOS mirror, as the bias block will
+       supply it. The tail sits at 0.10 V to 0.20 V, where a real mirror
+       output delivers 7% to 26% less than 20 uA, so gm and the biquad's
+       omega_0 come out wrong. The benches' ideal tail sink hides this.
+     - medium
+     - Each bias pin feeds a diode-connected device inside the block, the
+       tail mirror included, so the pin keeps its compliance. The topology
+       study fixes the direction of each pin, and the bias block's testbench
+       drives the CCCDTA through its real mirrors.
+     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
+       netlist of record" brings the internal diodes, the pin directions and
+       the port table. The bias block's testbench comes with the bias block
+       of the next release.
+   * - D11
+     - The requirements keep the review table under ``doc/``, and the
+       architecture had only a ``docs/`` folder.
+     - low
+     - The project uses ``doc/``, and this file carries the table with the
+       test or run that covers each row.
+     - This file.
+
+The same review had three smaller findings that need no row. Magic's full rules
+do flag a cell with no tap at all (nwell.4, LU.2, LU.3), but a single tap within
+reach satisfies them, so our layout check still looks for a closed guard ring,
+which no rule requires. ``signoff`` empties ``build/signoff/NAME/`` at every
+run, so the datasheet generator copies what it needs out of a run before the
+next one starts. The device rows are estimated at about 1450 um2, so the
+1500 um2 area stretch row is unlikely to be met, and it stays a printed stretch
+row.
+
+Second review of the plan
+-------------------------
+
+Two further cases came from a second review of the plan. Both concern how our
+users connect and simulate the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The outputs are tested only with ``z`` and ``x`` held near ``vref``
+       (0.9 V), but in candidate B the inputs sit far lower, because NMOS
+       common-gate devices with gates near 1.1 V put ``p`` and ``n`` near
+       0.3 V to 0.5 V. Users tile current-mode blocks, so the ``z`` of one
+       block may drive the ``p`` of the next. The output devices on ``z``
+       (the M3 and M6 drains in B) are then left with nearly no Vds, cannot
+       carry their current, and alpha_p collapses. With ``x`` wired to ``p``,
+       M23 keeps only about 0.2 V of Vds. Every bench that holds ``z`` and
+       ``x`` near 0.9 V would still pass.
+     - high
+     - The topology study and the benches repeat gain, gm, offset and
+       headroom with ``z``, and then ``x``, driving the ``p`` and ``n`` of a
+       second block, and a candidate that misses the limits there is
+       rejected. The port table states the input voltages.
+     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
+       netlist of record" and "CCCDTA benches over corners and Monte Carlo,
+       the sizing agreement and the netlist faults". Until then the case
+       stands as the row ``tests:cascade_z_to_p`` in the project's pending
+       list.
+   * - R2
+     - The SPICE view that the block's Rust description writes
+       (``build/spice/cccdta.spice``) is compared with nothing. LVS compares
+       the GDS with the netlist of record, and the benches simulate the record
+       or the extraction. A Rust device list that swaps the gate nets of M22
+       and M23, or emits the ``.subckt`` ports in another order, passes every
+       check, while a user who simulates that view sees the sign of gm flip.
+     - high
+     - ``make test`` compares the emitted ``cccdta`` SPICE view with the
+       netlist of record in Netgen, device sizes included, and compares the
+       two ``.subckt`` port lists in order.
+     - Not built yet. "CCCDTA layout from primitives: DRC, LVS, extraction
+       and re-simulation". Until then the case stands as the row
+       ``tests:cccdta_spice_view`` in the project's pending list.

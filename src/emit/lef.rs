@@ -1,0 +1,115 @@
+//! LEF abstract through lef21: a block whose port pins cover their nets'
+//! metal, with every other piece of metal under OBS.
+
+use std::io;
+
+use lef21::{
+    LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+};
+use rust_decimal::Decimal;
+
+use crate::cell::Cell;
+use crate::geom::{Nm, Rect};
+use crate::tech::Layer;
+
+fn decimal(value: Nm) -> Decimal {
+    Decimal::new(value, 3).normalize()
+}
+
+fn rect_geometry(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(decimal(rect.x0), decimal(rect.y0)),
+        LefPoint::new(decimal(rect.x1), decimal(rect.y1)),
+    ))
+}
+
+/// Rectangles grouped by routing layer, bottom layer first
+fn by_layer<'a>(items: impl Iterator<Item = (Layer, &'a Rect)>) -> Vec<LefLayerGeometries> {
+    let mut groups: Vec<(Layer, Vec<LefGeometry>)> = Vec::new();
+    for (layer, rect) in items {
+        match groups.iter_mut().find(|(l, _)| *l == layer) {
+            Some((_, list)) => list.push(rect_geometry(rect)),
+            None => groups.push((layer, vec![rect_geometry(rect)])),
+        }
+    }
+    groups.sort_by_key(|(layer, _)| *layer);
+    groups
+        .into_iter()
+        .map(|(layer, geometries)| LefLayerGeometries {
+            layer_name: layer.lef_name().unwrap_or_default().to_string(),
+            geometries,
+            ..Default::default()
+        })
+        .collect()
+}
+
+fn pin_use(net: &str) -> LefPinUse {
+    match net {
+        "vss" => LefPinUse::Ground,
+        "vdd" => LefPinUse::Power,
+        _ => LefPinUse::Signal,
+    }
+}
+
+/// Ports are drawn on metal 1 and above; local interconnect stays under OBS
+fn pin_layer(layer: Layer) -> bool {
+    layer.is_metal() && layer != Layer::Li
+}
+
+pub fn library(cell: &Cell) -> io::Result<LefLibrary> {
+    let bbox = cell
+        .bbox()
+        .ok_or_else(|| io::Error::other(format!("{}: cell has no shapes", cell.name)))?;
+    let mut abstract_ = LefMacro::new(cell.name.clone());
+    abstract_.class = Some(LefMacroClass::Block { tp: None });
+    abstract_.origin = Some(LefPoint::new(decimal(-bbox.x0), decimal(-bbox.y0)));
+    abstract_.size = Some((decimal(bbox.width()), decimal(bbox.height())));
+
+    for port in &cell.ports {
+        let shapes = cell
+            .shapes
+            .iter()
+            .filter(|s| pin_layer(s.layer) && s.net.as_deref() == Some(port.as_str()))
+            .map(|s| (s.layer, &s.rect));
+        let layers = by_layer(shapes);
+        if layers.is_empty() {
+            continue;
+        }
+        abstract_.pins.push(LefPin {
+            name: port.clone(),
+            ports: vec![LefPort {
+                class: None,
+                layers,
+            }],
+            direction: Some(LefPinDirection::Inout),
+            use_: Some(pin_use(port)),
+            ..Default::default()
+        });
+    }
+
+    let obstruction = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer.is_metal())
+        .filter(|s| {
+            !pin_layer(s.layer)
+                || !s
+                    .net
+                    .as_ref()
+                    .is_some_and(|net| cell.ports.contains(net))
+        })
+        .map(|s| (s.layer, &s.rect));
+    abstract_.obs = by_layer(obstruction);
+
+    let mut library = LefLibrary::new();
+    library.version = Some(Decimal::new(58, 1));
+    library.macros.push(abstract_);
+    Ok(library)
+}
+
+pub fn to_string(cell: &Cell) -> io::Result<String> {
+    library(cell)?
+        .to_string()
+        .map_err(|e| io::Error::other(format!("{}: {e:?}", cell.name)))
+}

@@ -1,0 +1,15 @@
+//! stitchcells: SKY130 layout primitives and the CCCDTA built from them.
+//! Each cell is one typed description that writes its SPICE, GDS and LEF.
+
+pub mod cell;
+pub mod cli;
+pub mod connect;
+pub mod emit;
+pub mod geom;
+pub mod prims;
+pub mod sweep;
+pub mod tech;
+
+pub use cell::{Cell, MosKind};
+pub use prims::guard_ring::{GuardRing, RingKind};
+pub use prims::mos::{Mos, ParamError};

@@ -1,0 +1,172 @@
+//! Guard ring: a tap band around an inner box, drawn as four overlapping
+//! sides so that it is closed by construction, with contacts, local
+//! interconnect and metal 1 all the way round.
+
+use crate::cell::Cell;
+use crate::geom::{Nm, Rect};
+use crate::prims::mos::{ParamError, TAP_WIDTH};
+use crate::tech::*;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum RingKind {
+    /// p-tap on the substrate
+    Ptap,
+    /// n-tap in an n-well that fills the ring
+    Ntap,
+}
+
+impl RingKind {
+    pub fn short_name(self) -> &'static str {
+        match self {
+            RingKind::Ptap => "ptap",
+            RingKind::Ntap => "ntap",
+        }
+    }
+
+    pub fn implant(self) -> Layer {
+        match self {
+            RingKind::Ptap => Layer::Psdm,
+            RingKind::Ntap => Layer::Nsdm,
+        }
+    }
+}
+
+/// Keeps contacts of two sides apart where the sides meet
+const CORNER_MARGIN: Nm = 140;
+/// Band offsets from the inner edge: local interconnect and metal 1 are
+/// centred on the tap
+pub const LI_INSET: Nm = (TAP_WIDTH - LI_WIDTH) / 2;
+pub const MET1_INSET: Nm = (TAP_WIDTH - (LICON + 2 * MET1_ENC_MCON)) / 2;
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct GuardRing {
+    pub kind: RingKind,
+    /// The box the ring's tap encloses, touching its inner edge
+    pub inner: Rect,
+    pub net: String,
+}
+
+/// Smallest inner box side: the implant's hole must stay wider than the
+/// implant spacing rule
+pub const INNER_MIN: Nm = IMPLANT_WIDTH + 2 * IMPLANT_ENC_DIFF;
+
+impl GuardRing {
+    pub fn new(kind: RingKind, inner: Rect, net: &str) -> Result<Self, ParamError> {
+        if !inner.on_grid() {
+            return Err(ParamError {
+                param: "inner",
+                message: format!("{inner} is off the {GRID} nm grid"),
+            });
+        }
+        for (param, side) in [("inner width", inner.width()), ("inner height", inner.height())] {
+            crate::prims::mos::check_length(param, side, INNER_MIN, "guard ring inner")?;
+        }
+        Ok(GuardRing {
+            kind,
+            inner,
+            net: net.to_string(),
+        })
+    }
+
+    /// The band between `inset` and `inset + width` outside the inner box
+    fn band(&self, inset: Nm, width: Nm) -> [Rect; 4] {
+        let i = self.inner;
+        let (a, b) = (inset, inset + width);
+        [
+            Rect::new(i.x0 - b, i.y0 - b, i.x1 + b, i.y0 - a),
+            Rect::new(i.x0 - b, i.y1 + a, i.x1 + b, i.y1 + b),
+            Rect::new(i.x0 - b, i.y0 - b, i.x0 - a, i.y1 + b),
+            Rect::new(i.x1 + a, i.y0 - b, i.x1 + b, i.y1 + b),
+        ]
+    }
+
+    /// Outer edge of the tap
+    pub fn outer(&self) -> Rect {
+        self.inner.grow(TAP_WIDTH)
+    }
+
+    /// Everything the ring draws, n-well included
+    pub fn extent(&self) -> Rect {
+        match self.kind {
+            RingKind::Ptap => self.inner.grow(TAP_WIDTH + IMPLANT_ENC_DIFF),
+            RingKind::Ntap => self.inner.grow(TAP_WIDTH + NWELL_ENC_NTAP),
+        }
+    }
+
+    /// Metal 1 sides: bottom, top, left, right
+    pub fn met1_sides(&self) -> [Rect; 4] {
+        self.band(MET1_INSET, LICON + 2 * MET1_ENC_MCON)
+    }
+
+    /// Bottom side of metal 1, where the port is labelled
+    pub fn pin_rect(&self) -> Rect {
+        self.met1_sides()[0]
+    }
+
+    pub fn name(&self) -> String {
+        format!(
+            "ring_{}_{}x{}",
+            self.kind.short_name(),
+            self.inner.width(),
+            self.inner.height()
+        )
+    }
+
+    /// Draws the ring into `cell`
+    pub fn draw(&self, cell: &mut Cell) {
+        let net = self.net.as_str();
+        for side in self.band(0, TAP_WIDTH) {
+            cell.draw_net(Layer::Tap, side, net);
+        }
+        for side in self.band(-IMPLANT_ENC_DIFF, TAP_WIDTH + 2 * IMPLANT_ENC_DIFF) {
+            cell.draw(self.kind.implant(), side);
+        }
+        for side in self.band(LI_INSET, LI_WIDTH) {
+            cell.draw_net(Layer::Li, side, net);
+        }
+        for side in self.met1_sides() {
+            cell.draw_net(Layer::Met1, side, net);
+        }
+        if self.kind == RingKind::Ntap {
+            cell.draw(Layer::Nwell, self.extent());
+        }
+
+        // contacts along the straight part of each side
+        let cut_inset = (TAP_WIDTH - LICON) / 2;
+        let i = self.inner;
+        let along_x = |lo: Nm, hi: Nm, cut: Nm, space: Nm| {
+            crate::prims::cuts(lo + CORNER_MARGIN, hi - CORNER_MARGIN, cut, space)
+        };
+        for (layer, cut, space) in [
+            (Layer::Licon, LICON, LICON_SPACE),
+            (Layer::Mcon, MCON, MCON_SPACE),
+        ] {
+            let below = i.y0 - cut_inset - LICON;
+            let above = i.y1 + cut_inset;
+            for x in along_x(i.x0, i.x1, cut, space) {
+                cell.draw_net(layer, Rect::at(x, below, cut, cut), net);
+                cell.draw_net(layer, Rect::at(x, above, cut, cut), net);
+            }
+            let left = i.x0 - cut_inset - LICON;
+            let right = i.x1 + cut_inset;
+            for y in along_x(i.y0, i.y1, cut, space) {
+                cell.draw_net(layer, Rect::at(left, y, cut, cut), net);
+                cell.draw_net(layer, Rect::at(right, y, cut, cut), net);
+            }
+        }
+    }
+
+    /// The ring alone, as a cell of its own
+    pub fn cell(&self) -> Cell {
+        let mut cell = Cell::new(self.name());
+        cell.ports = vec![self.net.clone()];
+        self.draw(&mut cell);
+        cell.add_pin(&self.net, Layer::Met1, self.pin_rect());
+        cell.normalize();
+        cell
+    }
+
+    pub fn area_um2(&self) -> f64 {
+        self.cell().area_um2()
+    }
+}

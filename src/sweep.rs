@@ -1,0 +1,117 @@
+//! The primitive sweep: each transistor inside the ring of its kind, a pfet
+//! in its n-well inside an n-tap ring and the whole inside a p-tap ring,
+//! and both rings alone.
+
+use crate::cell::{Cell, MosKind};
+use crate::geom::{Nm, Rect};
+use crate::prims::guard_ring::{GuardRing, RingKind, LI_INSET, MET1_INSET};
+use crate::prims::mos::{Mos, STRAP_WIDTH};
+use crate::tech::*;
+
+/// Inner box of a ring around `cell`: each layer kept at its own rule from
+/// the ring's tap, local interconnect and metal 1 bands
+fn ring_clearance(cell: &Cell) -> Rect {
+    let keep: [(&[Layer], Nm); 5] = [
+        (&[Layer::Diff, Layer::Tap], DIFF_SPACE),
+        (&[Layer::Poly], POLY_DIFF_SPACE),
+        (&[Layer::Licon], POLY_LICON_PDIFF_SPACE),
+        (&[Layer::Li], LI_SPACE - LI_INSET),
+        (&[Layer::Met1], MET1_SPACE - MET1_INSET),
+    ];
+    keep.iter()
+        .filter_map(|(layers, space)| cell.bbox_of(layers).map(|b| b.grow(*space)))
+        .reduce(|a, b| a.union(&b))
+        .expect("a transistor draws diffusion")
+}
+
+/// A transistor with its body tie joined to the ring of its kind
+pub fn mos_in_rings(mos: &Mos) -> Cell {
+    let device = mos.cell();
+    let mut cell = Cell::new(mos.name());
+    cell.place(&device, 0, 0, "", &[]);
+    cell.devices = device.devices.clone();
+
+    let (ring_kind, tap_implant) = match mos.kind {
+        MosKind::Nfet => (RingKind::Ptap, Layer::Psdm),
+        MosKind::Pfet => (RingKind::Ntap, Layer::Nsdm),
+    };
+    let inner = ring_clearance(&device);
+    let ring = GuardRing::new(ring_kind, inner, "b").expect("clearance box is on the grid");
+    ring.draw(&mut cell);
+
+    // body tie implant widened to the ring, so the two merge
+    cell.draw(
+        tap_implant,
+        Rect::new(inner.x0, inner.y0, mos.implant_split_x(), inner.y1),
+    );
+
+    // body tie strap to the ring
+    let body = device
+        .net_shapes("b", Layer::Met1)
+        .next()
+        .expect("a sweep transistor has a body tie")
+        .rect;
+    let ring_left = ring.met1_sides()[2];
+    cell.draw_net(
+        Layer::Met1,
+        Rect::new(ring_left.x1, body.y0, body.x0, body.y0 + STRAP_WIDTH),
+        "b",
+    );
+
+    for pin in device.pins.iter().filter(|p| p.net != "b") {
+        cell.add_pin(&pin.net, pin.layer, pin.rect);
+    }
+    cell.add_pin("b", Layer::Met1, ring.pin_rect());
+    cell.ports = ["d", "g", "s", "b"].map(String::from).to_vec();
+
+    if mos.kind == MosKind::Pfet {
+        let well = ring.extent();
+        let outer_inner = well.grow(PTAP_NWELL_SPACE);
+        let outer = GuardRing::new(RingKind::Ptap, outer_inner, "vss")
+            .expect("well box is on the grid");
+        outer.draw(&mut cell);
+        cell.add_pin("vss", Layer::Met1, outer.pin_rect());
+        cell.ports.push("vss".into());
+    }
+    cell.normalize();
+    cell
+}
+
+/// Inner box of the rings drawn alone
+pub const RING_ALONE_INNER: Nm = 2000;
+
+pub fn ring_alone(kind: RingKind) -> Cell {
+    let net = match kind {
+        RingKind::Ptap => "vss",
+        RingKind::Ntap => "vdd",
+    };
+    let inner = Rect::new(0, 0, RING_ALONE_INNER, RING_ALONE_INNER);
+    GuardRing::new(kind, inner, net)
+        .expect("the sweep's ring box is legal")
+        .cell()
+}
+
+/// Transistors of the sweep: minimum size, 2 and 8 fingers, wide and long
+pub fn transistors() -> Vec<Mos> {
+    let mut list = Vec::new();
+    for kind in [MosKind::Nfet, MosKind::Pfet] {
+        for (w, l, fingers) in [
+            (MOS_W_MIN, MOS_L_MIN, 1),
+            (MOS_W_MIN, MOS_L_MIN, 2),
+            (MOS_W_MIN, MOS_L_MIN, 8),
+            (5000, MOS_L_MIN, 1),
+            (MOS_W_MIN, 2000, 1),
+        ] {
+            list.push(Mos::new(kind, w, l, fingers).expect("sweep sizes are legal"));
+        }
+    }
+    list
+}
+
+/// Every cell of the primitive sweep
+pub fn cells() -> Vec<Cell> {
+    let mut list: Vec<Cell> = transistors().iter().map(mos_in_rings).collect();
+    list.push(ring_alone(RingKind::Ptap));
+    list.push(ring_alone(RingKind::Ntap));
+    list
+}

@@ -1,0 +1,41 @@
+# stitchcells
+
+stitchcells is a Rust library of SKY130 layout primitives and the current-controlled current differencing transconductance amplifier (CCCDTA) that we build from them. The primitives are a transistor with fingers and a guard ring, and mirrors, differential pairs and device arrays will follow. Each cell is one typed Rust description, and that description writes the cell's SPICE subcircuit, GDS and LEF, so the three views always describe the same devices.
+
+A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit.
+
+| view | file |
+| --- | --- |
+| SPICE subcircuit | `build/spice/CELL.spice` |
+| GDS | `build/gds/CELL.gds` |
+| LEF | `build/lef/CELL.lef` |
+
+Nothing under `build/` is committed.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make signoff` | the main job: builds every view, then runs `signoff run` once on `signoff/prims.toml` and once on `signoff/cccdta.toml` |
+| `make test` | builds every view, then runs `cargo test` and the Python tests, with no sign-off |
+
+Both commands first run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
+
+The SPICE view test simulates the emitted nfet and pfet cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). It reads the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`.
+
+## Tools needed
+
+| tool | version | used for |
+| --- | --- | --- |
+| `signoff` | as installed on the machine | DRC, LVS, extraction and the specification, and the verdict |
+| Rust | 1.95.0 through rustup, pinned in `rust-toolchain.toml` | the generator and its tests |
+| Python 3 | with the venv module | the Python tests |
+| ngspice | 45 | simulation of views and benches |
+| Magic | | extraction and DRC, called by `signoff` |
+| Netgen | | LVS, called by `signoff` |
+| KLayout | | the kit's DRC deck, called by `signoff` |
+| sky130A | under `$PDK_ROOT` | models and rule decks |
+
+The Python tests read the kit's models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and fail when `PDK_ROOT` is not set.
+
+Only the last line `SIGNOFF PASS` of a `signoff` run means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the design is not finished yet.
