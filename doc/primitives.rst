@@ -82,7 +82,7 @@ Sign-off of the sweep
 In that run every cell is clean in the kit's KLayout deck and in Magic's full rules, and the ten
 transistor cells match their SPICE views in LVS with their ports in order. The bench
 ``benches/prims_drive.sp`` compares the drain current of each extracted transistor cell with that of
-its fingers written as separate kit devices, at |Vgs| = |Vds| = 1.8 V at tt, ss and ff. The ratio
+its fingers written as separate kit devices, with the gate and drain driven to the full 1.8 V supply at tt, ss and ff. The ratio
 must lie within 1%. It guards against an extraction that merges fingers into one wide device, which
 LVS accepts after merging parallel devices but which simulates in another model bin.
 
