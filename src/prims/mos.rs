@@ -67,6 +67,28 @@ pub struct Mos {
     pub body_tie: bool,
 }
 
+/// Licons stacked in [lo, hi] at `x`, their local interconnect and the
+/// mcons above them; returns the span the mcons take
+fn contact_stack(cell: &mut Cell, x: Nm, lo: Nm, hi: Nm, net: &str) -> (Nm, Nm) {
+    let licon_ys = cuts(lo, hi, LICON, LICON_SPACE);
+    let contact_lo = licon_ys[0];
+    let contact_hi = licon_ys[licon_ys.len() - 1] + LICON;
+    for &y in &licon_ys {
+        cell.draw_net(Layer::Licon, Rect::at(x, y, LICON, LICON), net);
+    }
+    let li_end = LI_ENC_LICON_END + GRID;
+    cell.draw_net(
+        Layer::Li,
+        Rect::new(x, contact_lo - li_end, x + LICON, contact_hi + li_end),
+        net,
+    );
+    let mcon_ys = cuts(contact_lo, contact_hi, MCON, MCON_SPACE);
+    for &y in &mcon_ys {
+        cell.draw_net(Layer::Mcon, Rect::at(x, y, MCON, MCON), net);
+    }
+    (mcon_ys[0], mcon_ys[mcon_ys.len() - 1] + MCON)
+}
+
 impl Mos {
     pub fn new(kind: MosKind, w: Nm, l: Nm, fingers: u32) -> Result<Self, ParamError> {
         let device = kind.model().trim_start_matches("sky130_fd_pr__");
@@ -183,12 +205,13 @@ impl Mos {
         cell.draw(Layer::Diff, Rect::new(0, 0, diff_len, w));
 
         // contact rows over the diffusion
-        let licon_ys = cuts(DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END, LICON, LICON_SPACE);
-        let contact_lo = licon_ys[0];
-        let contact_hi = licon_ys[licon_ys.len() - 1] + LICON;
-        let mcon_ys = cuts(contact_lo, contact_hi, MCON, MCON_SPACE);
-        let mcon_lo = mcon_ys[0];
-        let mcon_hi = mcon_ys[mcon_ys.len() - 1] + MCON;
+        let (contact_lo, contact_hi) = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
+        let mut mcon_span = (0, 0);
+        for j in 0..=self.fingers {
+            let net = if j % 2 == 0 { "s" } else { "d" };
+            mcon_span = contact_stack(&mut cell, self.column_x(j), contact_lo, contact_hi, net);
+        }
+        let (mcon_lo, mcon_hi) = mcon_span;
         let li_end = LI_ENC_LICON_END + GRID;
 
         let source_strap_y1 = mcon_lo - MET1_ENC_MCON_END - MET1_SPACE;
@@ -201,17 +224,6 @@ impl Mos {
         for j in 0..=self.fingers {
             let x = self.column_x(j);
             let net = if j % 2 == 0 { "s" } else { "d" };
-            for &y in &licon_ys {
-                cell.draw_net(Layer::Licon, Rect::at(x, y, LICON, LICON), net);
-            }
-            cell.draw_net(
-                Layer::Li,
-                Rect::new(x, contact_lo - li_end, x + LICON, contact_hi + li_end),
-                net,
-            );
-            for &y in &mcon_ys {
-                cell.draw_net(Layer::Mcon, Rect::at(x, y, MCON, MCON), net);
-            }
             let (y0, y1) = if net == "s" {
                 (source_strap_y0, mcon_hi + MET1_ENC_MCON_END)
             } else {
@@ -279,16 +291,7 @@ impl Mos {
                 Rect::new(tap.x0 - IMPLANT_ENC_DIFF, -IMPLANT_ENC_DIFF, split, w + IMPLANT_ENC_DIFF),
             );
             let x = tap.x0 + DIFF_ENC_LICON_END;
-            let tap_ys = cuts(TAP_ENC_LICON_END, w - TAP_ENC_LICON_END, LICON, LICON_SPACE);
-            let lo = tap_ys[0];
-            let hi = tap_ys[tap_ys.len() - 1] + LICON;
-            for &y in &tap_ys {
-                cell.draw_net(Layer::Licon, Rect::at(x, y, LICON, LICON), "b");
-            }
-            cell.draw_net(Layer::Li, Rect::new(x, lo - li_end, x + LICON, hi + li_end), "b");
-            for y in cuts(lo, hi, MCON, MCON_SPACE) {
-                cell.draw_net(Layer::Mcon, Rect::at(x, y, MCON, MCON), "b");
-            }
+            contact_stack(&mut cell, x, TAP_ENC_LICON_END, w - TAP_ENC_LICON_END, "b");
             let body = Rect::new(
                 x - MET1_ENC_MCON,
                 source_strap_y0,
