@@ -108,8 +108,49 @@ pub fn library(cell: &Cell) -> io::Result<LefLibrary> {
     Ok(library)
 }
 
+/// The cell's LEF text, with the MACRO line mended (see [mend_macro_line])
 pub fn to_string(cell: &Cell) -> io::Result<String> {
-    library(cell)?
+    let text = library(cell)?
         .to_string()
-        .map_err(|e| io::Error::other(format!("{}: {e:?}", cell.name)))
+        .map_err(|e| io::Error::other(format!("{}: {e:?}", cell.name)))?;
+    mend_macro_line(&text, &cell.name)
+}
+
+/// Drops the semicolon that lef21 writes after a macro's name.
+///
+/// lef21 0.2 writes `MACRO name ;`, but the LEF reference has no semicolon
+/// after the name, and OpenROAD's parser stops there (LEFPARS-1) and discards
+/// the whole file. Upstream lef21 removed it in 2024, but no release on
+/// crates.io carries it yet (neither 0.2.0 nor 3.0.0-pre.2). Only the MACRO line
+/// is changed; any other output of lef21, such as a MACRO line already without
+/// the semicolon after an upgrade, is an error, so an unmended file is never
+/// written. Remove this once lef21 writes the line itself.
+pub fn mend_macro_line(text: &str, name: &str) -> io::Result<String> {
+    let fail = |why: String| io::Error::other(format!("{name}: LEF from lef21 {why}"));
+    if name.is_empty() || name.contains(|c: char| c.is_whitespace() || c == ';') {
+        return Err(fail(format!("cannot be mended: macro name '{name}' is not one token")));
+    }
+    let written = format!("MACRO {name} ;");
+    let mut mended = String::with_capacity(text.len());
+    let mut found = 0;
+    for line in text.split_inclusive('\n') {
+        let is_macro = line.split_whitespace().next() == Some("MACRO");
+        if !is_macro {
+            mended.push_str(line);
+            continue;
+        }
+        // lef21 ends the line with " ; " and a newline; the whole line is replaced
+        if line.trim_end() != written {
+            return Err(fail(format!(
+                "has the line '{}', not the expected '{written}'",
+                line.trim_end()
+            )));
+        }
+        found += 1;
+        mended.push_str(&format!("MACRO {name}\n"));
+    }
+    if found != 1 {
+        return Err(fail(format!("has {found} lines '{written}', not one")));
+    }
+    Ok(mended)
 }
