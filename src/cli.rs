@@ -11,7 +11,7 @@ use crate::tech::Kit;
 
 pub const USAGE: &str = "usage: stitchcells build [--out DIR] [--kit sky130]
        stitchcells sweep [--kit sky130]
-       stitchcells mos --kind nfet|pfet --w UM --l UM --fingers N [--out DIR] [--kit sky130]";
+       stitchcells mos --kind nfet|pfet --w UM --l UM --fingers N [--tie body|none] [--out DIR] [--kit sky130]";
 
 /// Options of one command, each given at most once
 struct Options {
@@ -85,7 +85,8 @@ pub fn run(args: &[String]) -> Result<String, String> {
                 .collect())
         }
         "mos" => {
-            let options = Options::parse(rest, &["kind", "w", "l", "fingers", "out", "kit"])?;
+            let options =
+                Options::parse(rest, &["kind", "w", "l", "fingers", "tie", "out", "kit"])?;
             let kind = match options.require("kind")? {
                 "nfet" => MosKind::Nfet,
                 "pfet" => MosKind::Pfet,
@@ -97,7 +98,12 @@ pub fn run(args: &[String]) -> Result<String, String> {
             let fingers: u32 = fingers_text
                 .parse()
                 .map_err(|_| format!("--fingers '{fingers_text}' is not a whole number"))?;
-            let mos = Mos::new(kind, w, l, fingers).map_err(|e| e.to_string())?;
+            let mut mos = Mos::new(kind, w, l, fingers).map_err(|e| e.to_string())?;
+            match options.get("tie").unwrap_or("body") {
+                "body" => {}
+                "none" => mos = mos.without_body_tie(),
+                other => return Err(format!("--tie '{other}' is neither body nor none")),
+            }
             let cell = mos.cell();
             let mut placed = cell.clone();
             placed.normalize();

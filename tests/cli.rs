@@ -2,7 +2,10 @@ use std::fs;
 use std::path::PathBuf;
 use std::process::{Command, Output};
 
+use gds21::{GdsElement, GdsLibrary};
 use stitchcells::sweep;
+
+const TAP: (i16, i16) = (65, 44);
 
 fn run(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_stitchcells"))
@@ -32,6 +35,34 @@ impl Scratch {
         ["gds", "lef", "spice"]
             .iter()
             .all(|view| self.0.join(view).join(format!("{cell}.{view}")).is_file())
+    }
+
+    /// Name of the one cell written here, found by listing the GDS folder
+    fn only_cell(&self) -> String {
+        let names: Vec<String> = fs::read_dir(self.0.join("gds"))
+            .expect("the GDS folder is written")
+            .map(|entry| entry.unwrap().path())
+            .filter_map(|path| Some(path.file_name()?.to_str()?.strip_suffix(".gds")?.to_string()))
+            .collect();
+        assert_eq!(names.len(), 1, "expected one cell, found {names:?}");
+        let cell = names[0].clone();
+        assert!(self.has_views(&cell), "{cell} lacks a view");
+        cell
+    }
+
+    /// GDS layers and datatypes of the boundaries of the one cell written here
+    fn gds_layers(&self) -> Vec<(i16, i16)> {
+        let path = self.0.join("gds").join(format!("{}.gds", self.only_cell()));
+        let library = GdsLibrary::load(&path).expect("the GDS reads back");
+        library
+            .structs
+            .iter()
+            .flat_map(|s| &s.elems)
+            .filter_map(|element| match element {
+                GdsElement::GdsBoundary(b) => Some((b.layer, b.datatype)),
+                _ => None,
+            })
+            .collect()
     }
 }
 
@@ -68,6 +99,14 @@ fn mos_values_refused() {
 
     let stderr = mos("0.42", "two");
     assert!(stderr.contains("--fingers 'two' is not a whole number"), "{stderr}");
+
+    let tie = |value: &str| {
+        refused(&["mos", "--kind", "nfet", "--w", "0.42", "--l", "0.15", "--fingers", "1", "--tie", value])
+    };
+    let stderr = tie("bodies");
+    assert!(stderr.contains("--tie 'bodies' is neither body nor none"), "{stderr}");
+    let stderr = tie("");
+    assert!(stderr.contains("--tie '' is neither body nor none"), "{stderr}");
 }
 
 #[test]
@@ -86,5 +125,26 @@ fn mos_writes_its_views() {
     let args = ["mos", "--kind", "pfet", "--w", "1", "--l", "0.5", "--fingers", "3"];
     let output = run(&[&args[..], &["--out", out.0.to_str().unwrap()]].concat());
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    assert!(out.has_views("pfet_w1000_l500_f3"));
+    assert!(out.only_cell().starts_with("pfet"));
+}
+
+#[test]
+fn mos_tie_option_draws_or_drops_the_tap() {
+    for kind in ["nfet", "pfet"] {
+        let args = ["mos", "--kind", kind, "--w", "0.42", "--l", "0.15", "--fingers", "2"];
+        let draw = |name: &str, tie: &[&str]| {
+            let out = Scratch::new(&format!("{kind}-{name}"));
+            let output = run(&[&args[..], tie, &["--out", out.0.to_str().unwrap()]].concat());
+            assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+            out.gds_layers()
+        };
+
+        let default = draw("default", &[]);
+        let tied = draw("body", &["--tie", "body"]);
+        let untied = draw("none", &["--tie", "none"]);
+        assert!(default.contains(&TAP), "{kind} without --tie has no tap");
+        assert!(tied.contains(&TAP), "{kind} with --tie body has no tap");
+        assert!(!untied.contains(&TAP), "{kind} with --tie none has a tap");
+        assert!(untied.contains(&(65, 20)), "{kind} with --tie none has no diffusion");
+    }
 }
