@@ -2,10 +2,11 @@
 
 use std::fmt;
 
-use crate::tech::GRID;
-
 /// A length or coordinate in nanometres
 pub type Nm = i64;
+
+/// Manufacturing grid of the kit, which every coordinate sits on
+pub const GRID: Nm = 5;
 
 /// Axis-aligned rectangle, lower left (x0, y0) to upper right (x1, y1)
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -163,12 +164,12 @@ pub fn parse_um(text: &str) -> Result<Nm, String> {
 }
 
 /// Rounds down to the grid
-pub fn snap_down(value: Nm) -> Nm {
+pub const fn snap_down(value: Nm) -> Nm {
     value.div_euclid(GRID) * GRID
 }
 
 /// Rounds up to the grid
-pub fn snap_up(value: Nm) -> Nm {
+pub const fn snap_up(value: Nm) -> Nm {
     -snap_down(-value)
 }
 

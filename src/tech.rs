@@ -10,6 +10,8 @@ use std::fmt;
 use std::str::FromStr;
 
 use crate::geom::Nm;
+// the grid belongs to the geometry, and is listed here with the rules
+pub use crate::geom::GRID;
 
 /// Process kits the generators know
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -108,9 +110,6 @@ impl Layer {
     }
 }
 
-/// Manufacturing grid
-pub const GRID: Nm = 5;
-
 // device limits of nfet_01v8 and pfet_01v8 (generator wmin, lmin)
 pub const MOS_W_MIN: Nm = 420;
 pub const MOS_L_MIN: Nm = 150;
@@ -142,6 +141,10 @@ pub const POLY_LICON_DIFF_SPACE: Nm = 190; // licon.14
 pub const POLY_LICON_PDIFF_SPACE: Nm = 235; // licon.9 + psdm.5a
 pub const NPC_ENC_POLY_LICON: Nm = 100; // cifoutput NPC, grow 100
 pub const NPC_DIFF_LICON_SPACE: Nm = 90; // licon.4
+
+// latch-up: Magic's full rules grow each tap contact by this much, in
+// steps that stop at well edges, and flag diffusion left outside (LU.2, LU.3)
+pub const TAP_REACH: Nm = 14_915;
 
 // local interconnect
 pub const LI_WIDTH: Nm = 170; // li.1
