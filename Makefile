@@ -4,6 +4,7 @@ VENV := .venv
 .PHONY: views signoff test venv
 
 views:
+	rm -rf build/gds build/lef build/spice
 	cargo run --release --locked --bin stitchcells -- build
 
 # Both configurations are judged even when the first one fails
