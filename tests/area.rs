@@ -6,13 +6,11 @@ const LICON: i64 = 170; // licon.1
 const DIFF_ENC_LICON: i64 = 40; // licon.5a
 const DIFF_ENC_LICON_END: i64 = 60; // licon.5c
 const LICON_GATE_SPACE: i64 = 55; // licon.11
-const POLY_ENC_LICON: i64 = 50; // licon.8
 const POLY_LICON_DIFF_SPACE: i64 = 190; // licon.14
 const POLY_LICON_PSDM_SPACE: i64 = 110; // licon.9
 const NPC_ENC_LICON: i64 = 100; // cifoutput NPC
 const DIFF_SPACE: i64 = 270; // difftap.3
 const IMPLANT_ENC_DIFF: i64 = 125; // nsd.5a, psd.5a
-const POLY_EXT_GATE: i64 = 130; // poly.8
 const MCON: i64 = 170; // ct.1
 const MET1_ENC_MCON: i64 = 30; // m1.4
 const MET1_ENC_MCON_END: i64 = 60; // m1.5
@@ -41,9 +39,10 @@ fn source_strap_depth() -> i64 {
     -(column_y0 - MET1_SPACE - STRAP)
 }
 
-/// Top of the gate contact above the diffusion's lower edge
+/// Top of the gate contact above the diffusion's lower edge. It sits over
+/// the first source column, licon.14 above the strip.
 fn gate_contact_top() -> i64 {
-    W + POLY_EXT_GATE + POLY_ENC_LICON + LICON
+    W + POLY_LICON_DIFF_SPACE + LICON
 }
 
 fn assert_area(actual_um2: f64, width: i64, height: i64) {
@@ -58,19 +57,13 @@ fn assert_area(actual_um2: f64, width: i64, height: i64) {
 fn nfet_two_fingers() {
     let mos = Mos::new(MosKind::Nfet, W, L, 2).unwrap();
 
-    // body tie implant, tap, tap to diffusion, diffusion, gate contact with its NPC
-    let width = IMPLANT_ENC_DIFF
-        + TAP
-        + DIFF_SPACE
-        + diffusion(2)
-        + POLY_LICON_DIFF_SPACE
-        + LICON
-        + NPC_ENC_LICON;
-    assert_eq!(width, 125 + 290 + 270 + 1110 + 190 + 170 + 100);
+    // tie implant, tap, tap to diffusion, diffusion, device implant
+    let width = IMPLANT_ENC_DIFF + TAP + DIFF_SPACE + diffusion(2) + IMPLANT_ENC_DIFF;
+    assert_eq!(width, 125 + 290 + 270 + 1110 + 125);
 
     // source strap below to the NPC over the gate contact above
     let height = source_strap_depth() + gate_contact_top() + NPC_ENC_LICON;
-    assert_eq!(height, 365 + 770 + 100);
+    assert_eq!(height, 365 + 780 + 100);
 
     assert_area(mos.area_um2(), width, height);
 }
@@ -79,24 +72,22 @@ fn nfet_two_fingers() {
 fn nfet_one_finger_in_its_ring() {
     let cell = sweep::cells()
         .into_iter()
-        .find(|c| c.name == "nfet_w420_l150_f1")
-        .expect("the sweep has nfet_w420_l150_f1");
+        .find(|c| c.name == "nfet_w420_l150_f1_ring")
+        .expect("the sweep has nfet_w420_l150_f1_ring");
 
-    // ring inner box, from the body tap on the left and the gate contact on the right
-    // the ring's psdm reaches 125 inside its tap, and a poly contact keeps 110 from it
-    let contact_keep = POLY_LICON_PSDM_SPACE + IMPLANT_ENC_DIFF;
-    let tap_left = -(DIFF_SPACE + TAP);
-    let contact_right = diffusion(1) + POLY_LICON_DIFF_SPACE + LICON;
-    let inner_width = (contact_right + contact_keep) - (tap_left - DIFF_SPACE);
+    // ring inner box: diffusion spacing beyond the body tap and the strip
+    let inner_width = DIFF_SPACE + TAP + DIFF_SPACE + diffusion(1) + DIFF_SPACE;
 
-    // metal 1 of the ring is centred on its tap
+    // metal 1 of the ring is centred on its tap, and the ring's psdm reaches
+    // 125 inside its tap, where a poly contact keeps 110 from it
     let ring_met1_inset = (TAP - (LICON + 2 * MET1_ENC_MCON)) / 2;
+    let contact_keep = POLY_LICON_PSDM_SPACE + IMPLANT_ENC_DIFF;
     let inner_height = (source_strap_depth() + MET1_SPACE - ring_met1_inset)
         + (gate_contact_top() + contact_keep);
 
     // tap and its implant on both sides
     let ring = 2 * (TAP + IMPLANT_ENC_DIFF);
-    assert_eq!((inner_width, inner_height, ring), (2105, 1480, 830));
+    assert_eq!((inner_width, inner_height, ring), (1780, 1490, 830));
 
     assert_area(cell.area_um2(), inner_width + ring, inner_height + ring);
 }

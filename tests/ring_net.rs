@@ -5,6 +5,7 @@ use stitchcells::cell::Cell;
 use stitchcells::connect::{check_single_net, read_gds};
 use stitchcells::emit::gds;
 use stitchcells::geom::Rect;
+use stitchcells::prims::guard_ring::INNER_MIN;
 use stitchcells::sweep::ring_alone;
 use stitchcells::tech::Layer;
 use stitchcells::RingKind;
@@ -25,18 +26,22 @@ fn port_of(cell: &Cell) -> String {
     cell.ports[0].clone()
 }
 
+const SIDE: i64 = 2000;
+
 #[test]
 fn ring_alone_is_one_net() {
     for kind in [RingKind::Ptap, RingKind::Ntap] {
-        let cell = ring_alone(kind);
-        let layout = read_gds(&written(&cell, &format!("{}.gds", cell.name))).unwrap();
-        assert_eq!(check_single_net(&layout, &port_of(&cell)), Ok(()));
+        for side in [SIDE, INNER_MIN] {
+            let cell = ring_alone(kind, side);
+            let layout = read_gds(&written(&cell, &format!("{}.gds", cell.name))).unwrap();
+            assert_eq!(check_single_net(&layout, &port_of(&cell)), Ok(()), "{}", cell.name);
+        }
     }
 }
 
 #[test]
 fn isolated_metal_is_a_second_net() {
-    let mut cell = ring_alone(RingKind::Ptap);
+    let mut cell = ring_alone(RingKind::Ptap, SIDE);
     cell.draw(Layer::Met1, Rect::new(1000, 1000, 1300, 1300));
     let layout = read_gds(&written(&cell, "isolated.gds")).unwrap();
     let error = check_single_net(&layout, &port_of(&cell)).unwrap_err();
@@ -45,7 +50,7 @@ fn isolated_metal_is_a_second_net() {
 
 #[test]
 fn label_off_the_metal_fails() {
-    let mut cell = ring_alone(RingKind::Ntap);
+    let mut cell = ring_alone(RingKind::Ntap, SIDE);
     cell.pins[0].rect = Rect::new(1000, 1000, 1100, 1100);
     let layout = read_gds(&written(&cell, "label.gds")).unwrap();
     let error = check_single_net(&layout, &port_of(&cell)).unwrap_err();
@@ -54,7 +59,7 @@ fn label_off_the_metal_fails() {
 
 #[test]
 fn missing_label_fails() {
-    let cell = ring_alone(RingKind::Ptap);
+    let cell = ring_alone(RingKind::Ptap, SIDE);
     let layout = read_gds(&written(&cell, "unlabelled.gds")).unwrap();
     let error = check_single_net(&layout, "nolabel").unwrap_err();
     assert!(error.contains("no label"), "{error}");
@@ -62,7 +67,7 @@ fn missing_label_fails() {
 
 #[test]
 fn cut_off_its_layers_fails() {
-    let mut cell = ring_alone(RingKind::Ptap);
+    let mut cell = ring_alone(RingKind::Ptap, SIDE);
     let met1 = cell.shapes.iter().find(|s| s.layer == Layer::Met1).unwrap().rect;
     cell.draw(Layer::Mcon, Rect::at(met1.x0, met1.y0, 170, 170).translate(0, -400));
     let layout = read_gds(&written(&cell, "cut.gds")).unwrap();

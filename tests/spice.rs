@@ -8,9 +8,9 @@ use stitchcells::sweep;
 fn two_finger_nfet_matches_case() {
     let cell = sweep::cells()
         .into_iter()
-        .find(|c| c.name == "nfet_w420_l150_f2")
-        .expect("the sweep has nfet_w420_l150_f2");
-    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/nfet_w420_l150_f2.spice");
+        .find(|c| c.name == "nfet_w420_l150_f2_ring")
+        .expect("the sweep has nfet_w420_l150_f2_ring");
+    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/nfet_w420_l150_f2_ring.spice");
     let expected = fs::read_to_string(case).unwrap();
     assert_eq!(spice::to_string(&cell), expected);
 }

@@ -20,8 +20,8 @@ def spice_view(cell):
 
 def finger_deck(kind):
     """Eight-finger cell, one-finger cell and eight kit devices at one bias point."""
-    cell = f"{kind}_w420_l150_f{FINGERS}"
-    single = f"{kind}_w420_l150_f1"
+    cell = f"{kind}_w420_l150_f{FINGERS}_ring"
+    single = f"{kind}_w420_l150_f1_ring"
     device = f"sky130_fd_pr__{kind}_01v8 w=0.42 l=0.15"
 
     # nfet: source and body at ground, gate and drains at the supply

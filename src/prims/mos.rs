@@ -1,14 +1,18 @@
-//! Transistor with fingers: one diffusion strip shared by every finger,
-//! gates joined by a poly bar above the strip, sources strapped on metal 1
-//! below and drains above, and a body tie to the left.
+//! Transistor with fingers: diffusion strips shared by the fingers, gates
+//! joined by a poly bar above the strips, sources strapped on metal 1 below
+//! and drains above, and body ties of its own kind.
 //!
-//! The strip starts at the origin. Columns of contacts alternate source,
-//! drain, source, so finger i has its source on column i when i is even.
+//! The first strip starts at the origin. A short device is one strip with a
+//! tie on its left. A strip too long for one tie to reach gets a second tie
+//! at its right end, and a longer device is split into strips with a tie
+//! between each pair, so that no diffusion lies outside a tie's latch-up
+//! reach. Columns of contacts alternate source, drain, source along each
+//! strip, starting with a source.
 
 use std::fmt;
 
 use crate::cell::{Cell, Device, MosKind};
-use crate::geom::{snap_down, um_text, Nm, Rect};
+use crate::geom::{snap_down, snap_up, um_text, Nm, Rect};
 use crate::prims::cuts;
 use crate::tech::*;
 
@@ -57,6 +61,25 @@ pub const TAP_WIDTH: Nm = LICON + 2 * DIFF_ENC_LICON_END;
 /// Width of the metal 1 source and drain straps
 pub const STRAP_WIDTH: Nm = LICON + 2 * MET1_ENC_MCON_END;
 
+/// Diffusion length between two gates: a contact and its gate spacing twice
+pub const INNER_SD: Nm = LICON + 2 * LICON_GATE_SPACE;
+/// Diffusion length beyond the outer gates of a strip
+pub const END_SD: Nm = if LICON_GATE_SPACE + LICON + DIFF_ENC_LICON > DIFF_EXT_GATE {
+    LICON_GATE_SPACE + LICON + DIFF_ENC_LICON
+} else {
+    DIFF_EXT_GATE
+};
+
+/// From a strip's end to the contacts of the tie beside it
+const TIE_CONTACT_GAP: Nm = DIFF_SPACE + (TAP_WIDTH - LICON) / 2;
+/// Longest strip that one tie at its left end keeps within reach
+pub const ONE_TIE_STRIP: Nm = TAP_REACH - TIE_CONTACT_GAP;
+/// Longest strip that ties at both ends keep within reach
+pub const TWO_TIE_STRIP: Nm = 2 * ONE_TIE_STRIP;
+
+/// Implant boundary in the gap between a strip and a tie
+const IMPLANT_SPLIT: Nm = snap_down(DIFF_SPACE / 2);
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Mos {
     pub kind: MosKind,
@@ -65,6 +88,20 @@ pub struct Mos {
     pub l: Nm,
     pub fingers: u32,
     pub body_tie: bool,
+}
+
+/// One diffusion strip: its left edge and the fingers it holds
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Strip {
+    pub x0: Nm,
+    pub fingers: u32,
+    pub length: Nm,
+}
+
+impl Strip {
+    pub fn x1(&self) -> Nm {
+        self.x0 + self.length
+    }
 }
 
 /// Licons stacked in [lo, hi] at `x`, their local interconnect and the
@@ -115,8 +152,9 @@ impl Mos {
     }
 
     pub fn name(&self) -> String {
+        let tie = if self.body_tie { "" } else { "_notie" };
         format!(
-            "{}_w{}_l{}_f{}",
+            "{}_w{}_l{}_f{}{tie}",
             self.kind.short_name(),
             self.w,
             self.l,
@@ -124,32 +162,74 @@ impl Mos {
         )
     }
 
-    /// Diffusion length between two gates: a contact and its gate spacing twice
-    fn inner_sd(&self) -> Nm {
-        LICON + 2 * LICON_GATE_SPACE
-    }
-
-    /// Diffusion length beyond the outer gates
-    fn end_sd(&self) -> Nm {
-        (LICON_GATE_SPACE + LICON + DIFF_ENC_LICON).max(DIFF_EXT_GATE)
-    }
-
     fn pitch(&self) -> Nm {
-        self.l + self.inner_sd()
+        self.l + INNER_SD
     }
 
+    /// Length of a strip of `fingers` fingers
+    pub fn strip_length(&self, fingers: u32) -> Nm {
+        let n = fingers as Nm;
+        2 * END_SD + n * self.l + (n - 1) * INNER_SD
+    }
+
+    /// Diffusion strips from left to right. Without a body tie, or when the
+    /// ties at its ends reach every part of it, all fingers share one strip.
+    /// A gate longer than that gets a strip of its own: the latch-up rules
+    /// measure to source and drain diffusion, never to the channel, and a
+    /// lone finger's source and drain sit beside its ties.
+    pub fn strips(&self) -> Vec<Strip> {
+        let whole = self.strip_length(self.fingers);
+        let counts = if !self.body_tie || whole <= TWO_TIE_STRIP {
+            vec![self.fingers]
+        } else {
+            let most = ((TWO_TIE_STRIP - 2 * END_SD + INNER_SD) / self.pitch()).max(1);
+            let most = u32::try_from(most).expect("a finger count fits u32");
+            let strips = self.fingers.div_ceil(most);
+            let (base, extra) = (self.fingers / strips, self.fingers % strips);
+            (0..strips).map(|i| base + u32::from(i < extra)).collect()
+        };
+        let mut x0 = 0;
+        counts
+            .into_iter()
+            .map(|fingers| {
+                let strip = Strip {
+                    x0,
+                    fingers,
+                    length: self.strip_length(fingers),
+                };
+                x0 = strip.x1() + 2 * DIFF_SPACE + TAP_WIDTH;
+                strip
+            })
+            .collect()
+    }
+
+    /// Left edges of the body tie strips
+    pub fn tie_xs(&self) -> Vec<Nm> {
+        if !self.body_tie {
+            return Vec::new();
+        }
+        let strips = self.strips();
+        let mut ties = vec![-DIFF_SPACE - TAP_WIDTH];
+        ties.extend(strips.iter().skip(1).map(|s| s.x0 - DIFF_SPACE - TAP_WIDTH));
+        let last = strips[strips.len() - 1];
+        if strips.len() > 1 || last.length > ONE_TIE_STRIP {
+            ties.push(last.x1() + DIFF_SPACE);
+        }
+        ties
+    }
+
+    /// Total diffusion length, gaps for ties between strips included
     pub fn diff_length(&self) -> Nm {
-        let n = self.fingers as Nm;
-        2 * self.end_sd() + n * self.l + (n - 1) * self.inner_sd()
+        self.strips().last().map_or(0, |s| s.x1())
     }
 
-    /// Left edge of the contacts of column j (0 to fingers)
-    fn column_x(&self, j: u32) -> Nm {
-        self.end_sd() - LICON - LICON_GATE_SPACE + j as Nm * self.pitch()
+    /// Left edge of the contacts of column j of a strip
+    fn column_x(&self, strip: &Strip, j: u32) -> Nm {
+        strip.x0 + END_SD - LICON - LICON_GATE_SPACE + j as Nm * self.pitch()
     }
 
-    fn gate_x(&self, i: u32) -> Nm {
-        self.end_sd() + i as Nm * self.pitch()
+    fn gate_x(&self, strip: &Strip, i: u32) -> Nm {
+        strip.x0 + END_SD + i as Nm * self.pitch()
     }
 
     fn device_implant(&self) -> Layer {
@@ -174,9 +254,9 @@ impl Mos {
         }
     }
 
-    /// Boundary between the device implant and the body tie implant
+    /// Boundary between the device implant and the left body tie's implant
     pub fn implant_split_x(&self) -> Nm {
-        -snap_down(DIFF_SPACE / 2)
+        -IMPLANT_SPLIT
     }
 
     pub fn devices(&self) -> Vec<Device> {
@@ -194,36 +274,42 @@ impl Mos {
             .collect()
     }
 
-    /// The transistor's layout, with the diffusion strip's lower left at the origin
+    /// The transistor's layout, with the first strip's lower left at the origin
     pub fn cell(&self) -> Cell {
         let mut cell = Cell::new(self.name());
         cell.ports = ["d", "g", "s", "b"].map(String::from).to_vec();
         cell.devices = self.devices();
 
         let w = self.w;
-        let diff_len = self.diff_length();
-        cell.draw(Layer::Diff, Rect::new(0, 0, diff_len, w));
-
-        // contact rows over the diffusion
-        let (contact_lo, contact_hi) = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
-        let mut mcon_span = (0, 0);
-        for j in 0..=self.fingers {
-            let net = if j % 2 == 0 { "s" } else { "d" };
-            mcon_span = contact_stack(&mut cell, self.column_x(j), contact_lo, contact_hi, net);
-        }
-        let (mcon_lo, mcon_hi) = mcon_span;
+        let strips = self.strips();
+        let ties = self.tie_xs();
         let li_end = LI_ENC_LICON_END + GRID;
 
+        // diffusion and its contact columns
+        let (contact_lo, contact_hi) = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
+        let licon_ys = cuts(contact_lo, contact_hi, LICON, LICON_SPACE);
+        let contact_top = licon_ys[licon_ys.len() - 1] + LICON;
+        let mut columns: Vec<(Nm, &str)> = Vec::new();
+        let mut mcon_span = (0, 0);
+        for strip in &strips {
+            cell.draw(Layer::Diff, Rect::new(strip.x0, 0, strip.x1(), w));
+            for j in 0..=strip.fingers {
+                let net = if j % 2 == 0 { "s" } else { "d" };
+                let x = self.column_x(strip, j);
+                mcon_span = contact_stack(&mut cell, x, contact_lo, contact_hi, net);
+                columns.push((x, net));
+            }
+        }
+        let (mcon_lo, mcon_hi) = mcon_span;
+
+        // metal 1 columns, sources strapped below and drains above
         let source_strap_y1 = mcon_lo - MET1_ENC_MCON_END - MET1_SPACE;
         let source_strap_y0 = source_strap_y1 - STRAP_WIDTH;
         let drain_strap_y0 = mcon_hi + MET1_ENC_MCON_END + MET1_SPACE;
         let drain_strap_y1 = drain_strap_y0 + STRAP_WIDTH;
-
         let mut source_span: Option<Rect> = None;
         let mut drain_span: Option<Rect> = None;
-        for j in 0..=self.fingers {
-            let x = self.column_x(j);
-            let net = if j % 2 == 0 { "s" } else { "d" };
+        for &(x, net) in &columns {
             let (y0, y1) = if net == "s" {
                 (source_strap_y0, mcon_hi + MET1_ENC_MCON_END)
             } else {
@@ -247,66 +333,139 @@ impl Mos {
         cell.add_pin("s", Layer::Met1, source_strap);
         cell.add_pin("d", Layer::Met1, drain_strap);
 
-        // gates and the poly bar with its contact beyond the strip's right end
-        let bar_y0 = w + POLY_EXT_GATE;
-        let bar_y1 = bar_y0 + LICON + 2 * POLY_ENC_LICON;
-        for i in 0..self.fingers {
-            let x = self.gate_x(i);
-            cell.draw_net(Layer::Poly, Rect::new(x, -POLY_EXT_GATE, x + self.l, bar_y0), "g");
+        // Gate contact above the first source column, where no drain metal
+        // runs, so that it costs height instead of a contact beyond the strip
+        let first_column_top = mcon_hi + MET1_ENC_MCON_END;
+        let licon_y0 = (w + self.gate_contact_space())
+            .max(first_column_top + MET1_SPACE + MET1_ENC_MCON_END)
+            .max(contact_top + li_end + LI_SPACE);
+        let gate_licon = Rect::at(self.column_x(&strips[0], 0), licon_y0, LICON, LICON);
+        let bar_y0 = gate_licon.y0 - POLY_ENC_LICON;
+        let last = strips[strips.len() - 1];
+        let last_gate_x1 = self.gate_x(&last, last.fingers - 1) + self.l;
+        for strip in &strips {
+            for i in 0..strip.fingers {
+                let x = self.gate_x(strip, i);
+                cell.draw_net(Layer::Poly, Rect::new(x, -POLY_EXT_GATE, x + self.l, bar_y0), "g");
+            }
         }
-        let gate_licon = Rect::at(
-            diff_len + self.gate_contact_space(),
-            bar_y0 + POLY_ENC_LICON,
-            LICON,
-            LICON,
-        );
         cell.draw_net(
             Layer::Poly,
-            Rect::new(self.gate_x(0), bar_y0, gate_licon.x1 + POLY_ENC_LICON_END, bar_y1),
+            Rect::new(
+                gate_licon.x0 - POLY_ENC_LICON_END,
+                bar_y0,
+                last_gate_x1,
+                gate_licon.y1 + POLY_ENC_LICON,
+            ),
             "g",
         );
         cell.draw_net(Layer::Licon, gate_licon, "g");
         cell.draw(Layer::Npc, gate_licon.grow(NPC_ENC_POLY_LICON));
-        cell.draw_net(Layer::Li, gate_licon.grow_xy(0, li_end), "g");
+        cell.draw_net(Layer::Li, gate_licon.grow_xy(li_end, 0), "g");
         cell.draw_net(Layer::Mcon, gate_licon, "g");
-        let gate_pad = gate_licon.grow_xy(MET1_ENC_MCON, MET1_ENC_MCON_END + 40);
+        let gate_pad = gate_licon.grow(MET1_ENC_MCON_END);
         cell.draw_net(Layer::Met1, gate_pad, "g");
         cell.add_pin("g", Layer::Met1, gate_pad);
 
-        // implant of the device
-        let split = self.implant_split_x();
-        let device_x0 = if self.body_tie { split } else { -IMPLANT_ENC_DIFF };
-        cell.draw(
-            self.device_implant(),
-            Rect::new(device_x0, -IMPLANT_ENC_DIFF, diff_len + IMPLANT_ENC_DIFF, w + IMPLANT_ENC_DIFF),
-        );
-
-        // body tie strip left of the diffusion
-        let mut wells = Rect::new(0, 0, diff_len, w);
-        if self.body_tie {
-            let tap = Rect::new(-DIFF_SPACE - TAP_WIDTH, 0, -DIFF_SPACE, w);
-            cell.draw_net(Layer::Tap, tap, "b");
+        // device implant over each strip, meeting a tie's implant halfway
+        let has_tie_at = |x: Nm| ties.contains(&x);
+        for strip in &strips {
+            let left = if has_tie_at(strip.x0 - DIFF_SPACE - TAP_WIDTH) {
+                IMPLANT_SPLIT
+            } else {
+                IMPLANT_ENC_DIFF
+            };
+            let right = if has_tie_at(strip.x1() + DIFF_SPACE) {
+                IMPLANT_SPLIT
+            } else {
+                IMPLANT_ENC_DIFF
+            };
             cell.draw(
-                self.tap_implant(),
-                Rect::new(tap.x0 - IMPLANT_ENC_DIFF, -IMPLANT_ENC_DIFF, split, w + IMPLANT_ENC_DIFF),
+                self.device_implant(),
+                Rect::new(strip.x0 - left, -IMPLANT_ENC_DIFF, strip.x1() + right, w + IMPLANT_ENC_DIFF),
             );
-            let x = tap.x0 + DIFF_ENC_LICON_END;
-            contact_stack(&mut cell, x, TAP_ENC_LICON_END, w - TAP_ENC_LICON_END, "b");
-            let body = Rect::new(
-                x - MET1_ENC_MCON,
-                source_strap_y0,
-                x + LICON + MET1_ENC_MCON,
-                drain_strap_y1,
-            );
-            cell.draw_net(Layer::Met1, body, "b");
-            cell.add_pin("b", Layer::Met1, body);
-            wells = wells.union(&tap);
+        }
+
+        // body ties
+        let mut wells = Rect::new(0, 0, self.diff_length(), w);
+        if !ties.is_empty() {
+            self.draw_ties(&mut cell, &ties, (source_strap_y0, drain_strap_y1));
+            let first = ties[0];
+            let last_tie = ties[ties.len() - 1];
+            wells = wells.union(&Rect::new(first, 0, last_tie + TAP_WIDTH, w));
         }
 
         if self.kind == MosKind::Pfet {
-            cell.draw(Layer::Nwell, wells.grow(NWELL_ENC_PDIFF.max(NWELL_ENC_NTAP)));
+            let mut well = wells.grow(NWELL_ENC_PDIFF.max(NWELL_ENC_NTAP));
+            let short = NWELL_WIDTH - well.height();
+            if short > 0 {
+                let below = snap_up((short + 1) / 2);
+                well = Rect::new(well.x0, well.y0 - below, well.x1, well.y1 + snap_up(short - below).max(0));
+            }
+            cell.draw(Layer::Nwell, well);
         }
         cell
+    }
+
+    /// Tap strips at `ties`, each in its own implant. The end ties carry
+    /// metal 1 from the source strap's bottom to the drain strap's top. A tie
+    /// between strips sits between the straps, so every tie is joined by a
+    /// metal 2 strap when there is more than one.
+    fn draw_ties(&self, cell: &mut Cell, ties: &[Nm], (met1_y0, met1_y1): (Nm, Nm)) {
+        let w = self.w;
+        let first = ties[0];
+        let last = ties[ties.len() - 1];
+        let mut via_xs = Vec::new();
+        let mut via_y = 0;
+        for &x0 in ties {
+            let tap = Rect::new(x0, 0, x0 + TAP_WIDTH, w);
+            cell.draw_net(Layer::Tap, tap, "b");
+            let left = if x0 == first { IMPLANT_ENC_DIFF } else { IMPLANT_SPLIT };
+            let right = if x0 == last && ties.len() > 1 { IMPLANT_ENC_DIFF } else { IMPLANT_SPLIT };
+            cell.draw(
+                self.tap_implant(),
+                Rect::new(tap.x0 - left, -IMPLANT_ENC_DIFF, tap.x1 + right, w + IMPLANT_ENC_DIFF),
+            );
+
+            let x = tap.x0 + DIFF_ENC_LICON_END;
+            let (mcon_lo, mcon_hi) =
+                contact_stack(cell, x, TAP_ENC_LICON_END, w - TAP_ENC_LICON_END, "b");
+            let center = x + LICON / 2;
+            via_y = (mcon_lo + mcon_hi) / 2;
+            let end = x0 == first || x0 == last;
+            let metal = if end {
+                Rect::new(x - MET1_ENC_MCON, met1_y0, x + LICON + MET1_ENC_MCON, met1_y1)
+            } else {
+                let half = VIA1 / 2 + MET1_ENC_VIA1_END;
+                Rect::new(center - half, mcon_lo - MET1_ENC_MCON_END, center + half, mcon_hi + MET1_ENC_MCON_END)
+            };
+            cell.draw_net(Layer::Met1, metal, "b");
+            if x0 == first {
+                cell.add_pin("b", Layer::Met1, metal);
+            }
+            via_xs.push((center, end));
+        }
+        if ties.len() < 2 {
+            return;
+        }
+
+        // A tie between strips has its pad 85 nm wider than the via on each
+        // side already, while an end tie's narrow column takes the 85 nm along it
+        let half = VIA1 / 2;
+        for &(center, end) in &via_xs {
+            let via = Rect::new(center - half, via_y - half, center + half, via_y + half);
+            cell.draw_net(Layer::Via1, via, "b");
+            if end {
+                cell.draw_net(Layer::Met1, via.grow_xy(MET1_ENC_VIA1, MET1_ENC_VIA1_END), "b");
+            }
+        }
+        let strap = Rect::new(
+            via_xs[0].0 - half - MET2_ENC_VIA1_END,
+            via_y - half - MET2_ENC_VIA1,
+            via_xs[via_xs.len() - 1].0 + half + MET2_ENC_VIA1_END,
+            via_y + half + MET2_ENC_VIA1,
+        );
+        cell.draw_net(Layer::Met2, strap, "b");
     }
 
     /// Whole-cell area in um2
@@ -329,7 +488,7 @@ mod tests {
     #[test]
     fn every_shape_is_on_the_grid() {
         for kind in [MosKind::Nfet, MosKind::Pfet] {
-            for (w, l, f) in [(420, 150, 1), (425, 155, 3), (5000, 2000, 8)] {
+            for (w, l, f) in [(420, 150, 1), (425, 155, 3), (5000, 2000, 8), (1000, 2000, 14)] {
                 let cell = Mos::new(kind, w, l, f).unwrap().cell();
                 assert!(cell.shapes.iter().all(|s| s.rect.on_grid()), "{}", cell.name);
             }
