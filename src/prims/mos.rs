@@ -104,26 +104,20 @@ impl Strip {
     }
 }
 
-/// Licons stacked in [lo, hi] at `x`, their local interconnect and the
-/// mcons above them; returns the span the mcons take
-fn contact_stack(cell: &mut Cell, x: Nm, lo: Nm, hi: Nm, net: &str) -> (Nm, Nm) {
+/// Licons stacked in [lo, hi] at `x`, mcons at `mcon_ys` and local
+/// interconnect over both
+fn contact_stack(cell: &mut Cell, x: Nm, (lo, hi): (Nm, Nm), mcon_ys: &[Nm], net: &str) {
     let licon_ys = cuts(lo, hi, LICON, LICON_SPACE);
-    let contact_lo = licon_ys[0];
-    let contact_hi = licon_ys[licon_ys.len() - 1] + LICON;
     for &y in &licon_ys {
         cell.draw_net(Layer::Licon, Rect::at(x, y, LICON, LICON), net);
     }
-    let li_end = LI_ENC_LICON_END + GRID;
-    cell.draw_net(
-        Layer::Li,
-        Rect::new(x, contact_lo - li_end, x + LICON, contact_hi + li_end),
-        net,
-    );
-    let mcon_ys = cuts(contact_lo, contact_hi, MCON, MCON_SPACE);
-    for &y in &mcon_ys {
+    for &y in mcon_ys {
         cell.draw_net(Layer::Mcon, Rect::at(x, y, MCON, MCON), net);
     }
-    (mcon_ys[0], mcon_ys[mcon_ys.len() - 1] + MCON)
+    let li_end = LI_ENC_LICON_END + GRID;
+    let contacts = Rect::new(x, licon_ys[0] - li_end, x + LICON, licon_ys[licon_ys.len() - 1] + LICON + li_end);
+    let mcons = Rect::new(x, mcon_ys[0], x + MCON, mcon_ys[mcon_ys.len() - 1] + MCON);
+    cell.draw_net(Layer::Li, contacts.union(&mcons), net);
 }
 
 impl Mos {
@@ -285,22 +279,25 @@ impl Mos {
         let ties = self.tie_xs();
         let li_end = LI_ENC_LICON_END + GRID;
 
-        // diffusion and its contact columns
-        let (contact_lo, contact_hi) = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
-        let licon_ys = cuts(contact_lo, contact_hi, LICON, LICON_SPACE);
+        // Diffusion and its contact columns. The mcons sit flush with the top
+        // licon, so the source strap below them is drawn as high as it can be.
+        let contact_span = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
+        let licon_ys = cuts(contact_span.0, contact_span.1, LICON, LICON_SPACE);
         let contact_top = licon_ys[licon_ys.len() - 1] + LICON;
+        let stacked = cuts(licon_ys[0], contact_top, MCON, MCON_SPACE);
+        let lift = contact_top - (stacked[stacked.len() - 1] + MCON);
+        let mcon_ys: Vec<Nm> = stacked.iter().map(|y| y + lift).collect();
+        let (mcon_lo, mcon_hi) = (mcon_ys[0], contact_top);
         let mut columns: Vec<(Nm, &str)> = Vec::new();
-        let mut mcon_span = (0, 0);
         for strip in &strips {
             cell.draw(Layer::Diff, Rect::new(strip.x0, 0, strip.x1(), w));
             for j in 0..=strip.fingers {
                 let net = if j % 2 == 0 { "s" } else { "d" };
                 let x = self.column_x(strip, j);
-                mcon_span = contact_stack(&mut cell, x, contact_lo, contact_hi, net);
+                contact_stack(&mut cell, x, contact_span, &mcon_ys, net);
                 columns.push((x, net));
             }
         }
-        let (mcon_lo, mcon_hi) = mcon_span;
 
         // metal 1 columns, sources strapped below and drains above
         let source_strap_y1 = mcon_lo - MET1_ENC_MCON_END - MET1_SPACE;
@@ -389,7 +386,7 @@ impl Mos {
         // body ties
         let mut wells = Rect::new(0, 0, self.diff_length(), w);
         if !ties.is_empty() {
-            self.draw_ties(&mut cell, &ties, (source_strap_y0, drain_strap_y1));
+            self.draw_ties(&mut cell, &ties, &mcon_ys, (source_strap_y0, drain_strap_y1));
             let first = ties[0];
             let last_tie = ties[ties.len() - 1];
             wells = wells.union(&Rect::new(first, 0, last_tie + TAP_WIDTH, w));
@@ -407,11 +404,12 @@ impl Mos {
         cell
     }
 
-    /// Tap strips at `ties`, each in its own implant. The end ties carry
-    /// metal 1 from the source strap's bottom to the drain strap's top. A tie
-    /// between strips sits between the straps, so every tie is joined by a
-    /// metal 2 strap when there is more than one.
-    fn draw_ties(&self, cell: &mut Cell, ties: &[Nm], (met1_y0, met1_y1): (Nm, Nm)) {
+    /// Tap strips at `ties`, each in its own implant, with their mcons at the
+    /// diffusion columns' heights. The end ties carry metal 1 from the source
+    /// strap's bottom to the drain strap's top. A tie between strips sits
+    /// between the straps, so every tie is joined by a metal 2 strap when
+    /// there is more than one.
+    fn draw_ties(&self, cell: &mut Cell, ties: &[Nm], mcon_ys: &[Nm], (met1_y0, met1_y1): (Nm, Nm)) {
         let w = self.w;
         let first = ties[0];
         let last = ties[ties.len() - 1];
@@ -428,8 +426,8 @@ impl Mos {
             );
 
             let x = tap.x0 + DIFF_ENC_LICON_END;
-            let (mcon_lo, mcon_hi) =
-                contact_stack(cell, x, TAP_ENC_LICON_END, w - TAP_ENC_LICON_END, "b");
+            contact_stack(cell, x, (TAP_ENC_LICON_END, w - TAP_ENC_LICON_END), mcon_ys, "b");
+            let (mcon_lo, mcon_hi) = (mcon_ys[0], mcon_ys[mcon_ys.len() - 1] + MCON);
             let center = x + LICON / 2;
             via_y = (mcon_lo + mcon_hi) / 2;
             let end = x0 == first || x0 == last;
