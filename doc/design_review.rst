@@ -222,3 +222,55 @@ users connect and simulate the block.
      - Not built yet. "CCCDTA layout from primitives: DRC, LVS, extraction
        and re-simulation". Until then the case stands as the row
        ``tests:cccdta_spice_view`` in the project's pending list.
+
+Review of the primitives
+------------------------
+
+A review of the first primitives drew 200 bare transistors at random (seed 20261224, W 0.42 to 7 um,
+L 0.15 to 4 um, 1 to 16 fingers, body tie on, no ring) and ran them through
+``signoff run --only drc,lvs``. Both of its cases concern a primitive drawn on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A transistor drawn alone is not DRC-clean. LVS passed all 199
+       distinct cells and DRC passed 120. A pfet with a finger under
+       0.48 um had an n-well under the 0.84 um of nwell.1 (15 cells,
+       0.78 um at W = 0.42 um), and strips past about 15 um failed LU.2
+       (39 nfet cells) and LU.3 (28 pfet cells). The sweep held every
+       transistor inside a ring, so no signed-off cell showed it.
+     - high
+     - The n-well is grown to at least 0.84 um. A strip that one tie
+       cannot reach gets a tie at its right end, and a longer device is
+       split into strips with a tie between each pair, all joined on
+       metal 2. The sweep adds bare transistors at the minimum sizes,
+       each side of the 0.48 um finger, past 15 um and 30 um, and exactly
+       at the reach of one tie and of two.
+     - ``signoff run signoff/prims.toml`` on the commit of "Repair: the
+       transistor drawn alone, the lone rings, repeatable GDS and a LEF
+       that OpenROAD reads", which passed DRC and LVS of all 25 cells. A
+       copy with the reach set 5 nm longer failed LU.2 and LU.3 at both
+       reach cells, and one without the grown n-well failed nwell.1 at
+       W = 0.42 and 0.475 um, each run once outside CI. Two draws of 200
+       bare transistors over the review's ranges (seeds 31 and 32) passed
+       DRC and LVS of all 200 cells each, as a score outside CI. The tie
+       logic is held by ``tests/ties.rs``.
+   * - M2
+     - ``signoff`` fails LVS of ``ring_ptap_2000x2000`` and
+       ``ring_ntap_2000x2000`` with "the schematic holds no device", so the
+       sweep could never reach SIGNOFF PASS while lone rings were sweep
+       cells.
+     - low
+     - The lone rings left the signed-off sweep, and their ``tool:`` rows
+       left the pending list. Every ring is signed off around the
+       transistor that it encloses.
+     - The ``_ring`` cells of the same run, and the test
+       ``ring_alone_is_one_net``, which reads back each kind of ring around
+       a 2 um box and around the smallest box as one net.

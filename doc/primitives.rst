@@ -9,13 +9,14 @@ apart. Coordinates are integer nanometres on the 5 nm grid, and each rule value 
 Transistor with fingers
 -----------------------
 
-``Mos::new(kind, w, l, fingers)`` draws an nfet_01v8 or pfet_01v8 as one diffusion strip shared by
-every finger. The gates run across the strip and meet in a poly bar above it. The gate contact sits
-on the bar beyond the strip's right end, where its metal 1 pad (port ``g``) keeps clear of the drain
-strap. Columns of diffusion contacts alternate source, drain, source from left to right. Sources are
-strapped on metal 1 below the strip (port ``s``) and drains above it (port ``d``). A tap strip to the
-left of the diffusion is the body tie (port ``b``), in its own implant, which meets the device implant
-halfway across the 0.27 um gap.
+``Mos::new(kind, w, l, fingers)`` draws an nfet_01v8 or pfet_01v8 as a diffusion strip shared by
+its fingers. Columns of diffusion contacts alternate source, drain, source from left to right.
+Sources are strapped on metal 1 below the strip (port ``s``) and drains above it (port ``d``). The
+gates run across the strip and meet in a poly bar above it. The gate contact sits on that bar over
+the first source column, where no drain metal runs, and its metal 1 pad is port ``g``. A tap strip
+to the left of the diffusion is the body tie (port ``b``), in its own implant, which meets the device
+implant halfway across the 0.27 um gap. ``without_body_tie()`` drops every tie, for a transistor
+that shares a guard ring with others, and adds ``_notie`` to the name.
 
 The parameters are refused, with the parameter and the limit named, when the kit does not allow them:
 
@@ -30,12 +31,53 @@ fingers    zero                                         at least 1
 The strip's length follows from the contacted pitch. Between two gates the diffusion holds a contact
 and its spacing to each gate, 0.17 + 2 x 0.055 = 0.28 um (licon.1, licon.11). Beyond the outer gates
 it holds the gate spacing, a contact and the diffusion enclosure, 0.055 + 0.17 + 0.04 = 0.265 um,
-which also meets the 0.25 um of poly.7. Contacts are stacked along W at 0.34 um, 0.06 um inside the
-strip (licon.5c), and the metal 1 columns enclose their mcons by 0.03 um across and 0.06 um along.
+which also meets the 0.25 um of poly.7. Licons are stacked along W at 0.34 um, 0.06 um inside the
+strip (licon.5c). The mcons above them sit flush with the top licon, so that the source strap, which
+keeps 0.14 um from the drain columns' lower ends, is drawn as high as it can be. The gate contact
+keeps licon.14's 0.19 um (0.235 um from p-diffusion) above the strip, and its pad keeps 0.14 um from
+the first source column.
 
 The SPICE view has one kit instance per finger, each of width W, and no ``m=``. The kit's models
 are binned by the width of one finger, so an eight-finger device written as one instance of eight
 times the width would simulate a different device.
+
+Body ties of a long strip
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's full rules flag source or drain diffusion that lies 15 um or more from a tap contact of its
+kind (LU.2 for an nfet, LU.3 for a pfet). They grow each tap contact by 14.915 um, measured as a
+square, and the channel under a gate does not count. A tie's contacts sit 0.33 um beyond the end of
+the strip beside it, so one tie reaches a strip of 14.585 um and ties at both ends reach a strip of
+29.17 um. ``Mos`` keeps the compact form, one tie on the left, while the strip fits the first length.
+A longer strip gets a second tie at its right end. A strip longer than the second length is split
+into strips of at most 29.17 um, with the fingers shared out evenly and a tie between each pair. A
+gate longer than that has a strip of its own, whose source and drain sit beside its ties.
+
+The end ties carry metal 1 from the bottom of the source strap to the top of the drain strap. A tie
+between strips has only a pad between the two straps, so when there is more than one tie every tie
+takes a via1 and a metal 2 strap joins them all. Port ``b`` stays on the left tie.
+
+======================================= ============ ====== =====
+device                                  strip (um)   strips ties
+======================================= ============ ====== =====
+nfet 0.42/14.055/1                      14.585       1      1
+nfet 0.42/14.06/1                       14.59        1      2
+nfet 0.42/14.18/2                       29.17        1      2
+nfet 0.42/14.185/2                      2 x 14.715   2      3
+nfet 1.0/2.0/7                          16.21        1      2
+nfet 1.0/2.0/14                         2 x 16.21    2      3
+nfet 0.42/30.0/2                        2 x 30.53    2      3
+======================================= ============ ====== =====
+
+The test ``tests/ties.rs`` holds each limit exactly and 5 nm past it, and reads back a three-tie
+GDS to confirm that every tap is on the net of the ``b`` label.
+
+N-well of a pfet
+~~~~~~~~~~~~~~~~
+
+A pfet's n-well encloses its strip and ties by 0.18 um (difftap.8, difftap.10). Around a finger
+narrower than 0.48 um that well would be under the 0.84 um of nwell.1 (0.78 um at W = 0.42 um), so
+it is grown evenly above and below to 0.84 um.
 
 Guard ring
 ----------
@@ -47,47 +89,70 @@ along the straight part of each side, 0.14 um clear of the corners so that the c
 their spacing. The inner box must be at least 0.63 um on each side, so that the implant's hole stays
 wider than its 0.38 um spacing rule.
 
+A ring is always used around devices, and ``signoff`` refuses LVS of a cell that holds no device, so
+no ring is signed off alone. Our test ``ring_alone_is_one_net`` reads back a p-tap and an n-tap ring
+around a 2 um box and around the smallest box, and requires every conductor and cut to form one net,
+every cut to land on both of its layers, and the port's label to sit on that net's metal 1.
+
 Primitive sweep
 ---------------
 
-``stitchcells build`` writes the views of every sweep cell under ``build/``. Each transistor sits in
-the ring of its kind with the body tie strapped to it on metal 1. A pfet's n-tap ring sits inside a
-p-tap ring on ``vss``, 0.13 um outside the n-well (difftap.11). The ring's inner box keeps every layer
-of the transistor at its rule from the ring's tap, local interconnect and metal 1.
+``stitchcells build`` writes the views of every sweep cell under ``build/``. A cell whose name ends
+in ``_bare`` is the transistor drawn alone with its body ties, as ``Mos::cell()`` draws it. A cell
+whose name ends in ``_ring`` has its body tie strapped on metal 1 to the ring of its kind. A pfet's
+n-tap ring sits inside a p-tap ring on ``vss``, 0.13 um outside the n-well (difftap.11). The ring's
+inner box keeps every layer of the transistor at its rule from the ring's tap, local interconnect and
+metal 1.
 
-The areas below are the whole cell's bounding box, wells and implants included. They are the
-``CELL.area_um2`` figures of ``signoff run signoff/prims.toml`` on the commit that added this table,
-and ``stitchcells sweep`` prints the same values.
+The bare cells hold the minimum sizes, a pfet each side of the 0.48 um finger at which its n-well
+needs no growing, strips past 15 um and past 30 um, and the four lengths of the table above at the
+reach of one tie and of two. The areas below are the whole cell's bounding box, wells and implants
+included. They are the ``CELL.area_um2`` figures of ``signoff run signoff/prims.toml`` on the commit
+that added this table, and ``stitchcells sweep`` prints the same values.
 
-======================= ================ ============
-cell                    ports            area (um2)
-======================= ================ ============
-nfet_w420_l150_f1       d g s b          6.780
-nfet_w420_l150_f2       d g s b          7.773
-nfet_w420_l150_f8       d g s b          13.733
-nfet_w5000_l150_f1      d g s b          19.841
-nfet_w420_l2000_f1      d g s b          11.053
-pfet_w420_l150_f1       d g s b vss      14.672
-pfet_w420_l150_f2       d g s b vss      16.181
-pfet_w420_l150_f8       d g s b vss      25.237
-pfet_w5000_l150_f1      d g s b vss      33.273
-pfet_w420_l2000_f1      d g s b vss      21.165
-ring_ptap_2000x2000     vss              8.009
-ring_ntap_2000x2000     vdd              8.644
-======================= ================ ============
+=========================== ================ ============
+cell                        ports            area (um2)
+=========================== ================ ============
+nfet_w420_l150_f1_bare      d g s b          1.855
+pfet_w420_l150_f1_bare      d g s b          2.064
+pfet_w475_l150_f1_bare      d g s b          2.112
+pfet_w480_l150_f1_bare      d g s b          2.112
+pfet_w485_l150_f1_bare      d g s b          2.120
+nfet_w1000_l2000_f7_bare    d g s b          27.952
+nfet_w1000_l2000_f14_bare   d g s b          55.046
+pfet_w1000_l1000_f12_bare   d g s b          28.797
+pfet_w1000_l1000_f24_bare   d g s b          56.498
+nfet_w420_l14055_f1_bare    d g s b          19.167
+pfet_w420_l14055_f1_bare    d g s b          20.001
+nfet_w420_l14180_f2_bare    d g s b          38.022
+pfet_w420_l14180_f2_bare    d g s b          39.539
+nfet_w420_l30000_f2_bare    d g s b          78.759
+pfet_w420_l30000_f2_bare    d g s b          81.747
+nfet_w420_l150_f1_ring      d g s b          6.055
+nfet_w420_l150_f2_ring      d g s b          7.053
+nfet_w420_l150_f8_ring      d g s b          13.038
+nfet_w5000_l150_f1_ring     d g s b          17.539
+nfet_w420_l2000_f1_ring     d g s b          10.347
+pfet_w420_l150_f1_ring      d g s b vss      13.583
+pfet_w420_l150_f2_ring      d g s b vss      15.116
+pfet_w420_l150_f8_ring      d g s b vss      24.313
+pfet_w5000_l150_f1_ring     d g s b vss      30.347
+pfet_w420_l2000_f1_ring     d g s b vss      20.178
+=========================== ================ ============
 
 Sign-off of the sweep
 ---------------------
 
-In that run every cell is clean in the kit's KLayout deck and in Magic's full rules, and the ten
-transistor cells match their SPICE views in LVS with their ports in order. The bench
-``benches/prims_drive.sp`` compares the drain current of each extracted transistor cell with that of
-its fingers written as separate kit devices, with the gate and drain driven to the full 1.8 V supply at tt, ss and ff. The ratio
-must lie within 1%. It guards against an extraction that merges fingers into one wide device, which
-LVS accepts after merging parallel devices but which simulates in another model bin.
+In that run every cell is clean in the kit's KLayout deck and in Magic's full rules, every cell
+matches its SPICE view in LVS with its ports in order, and the run took 7 s on an 8-core machine.
+The bench ``benches/prims_drive.sp`` compares the drain current of each extracted ringed cell with
+that of its fingers written as separate kit devices, with the gate and drain driven to the full
+1.8 V supply at tt, ss and ff. The ratio must lie within 1%. It guards against an extraction that
+merges fingers into one wide device, which LVS accepts after merging parallel devices but which
+simulates in another model bin.
 
-The two rings drawn alone cannot pass LVS in ``signoff``, because its LVS fails every cell whose
-schematic holds no device. Their items stay open in ``signoff/pending`` with a reason that starts with
-``tool:``. The test ``ring_alone_is_one_net`` stands in. It reads each ring's GDS back and requires
-every conductor and cut to form one net, every cut to land on both of its layers, and the port's label
-to sit on that net's metal 1.
+The cells at the reach of one tie and of two pass with no margin to spare. A copy of the generator
+with the reach set 5 nm longer, run once through ``signoff run --only drc`` outside CI, drew the
+same cells 5 nm longer with the same ties, and Magic flagged LU.2 on the nfets and LU.3 on the
+pfets. The same copy with the n-well left at W + 0.36 um failed nwell.1 at W = 0.42 and 0.475 um and
+passed at 0.48 and 0.485 um.

@@ -2,7 +2,7 @@
 
 stitchcells is a Rust library of SKY130 layout primitives and the current-controlled current differencing transconductance amplifier (CCCDTA) that we build from them. The primitives are a transistor with fingers and a guard ring, and mirrors, differential pairs and device arrays will follow. Each cell is one typed Rust description, and that description writes the cell's SPICE subcircuit, GDS and LEF, so the three views always describe the same devices.
 
-A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit.
+A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um, drawn with its body ties, and nfet_w420_l150_f8_notie is the same transistor without them. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit. In the primitive sweep, a name ending in `_bare` is the transistor drawn alone with its ties, and one ending in `_ring` is the transistor inside the guard ring of its kind.
 
 | view | file |
 | --- | --- |
@@ -10,7 +10,7 @@ A primitive is named after its parameters, with W and L in nanometres and the fi
 | GDS | `build/gds/CELL.gds` |
 | LEF | `build/lef/CELL.lef` |
 
-Nothing under `build/` is committed.
+Nothing under `build/` is committed. Two builds of the same sources write the same bytes. The GDS carries the date 1970-01-01, or the one given by `SOURCE_DATE_EPOCH` where that is set.
 
 ## Commands
 
@@ -18,10 +18,11 @@ Nothing under `build/` is committed.
 | --- | --- |
 | `make signoff` | the main job: builds every view, then runs `signoff run` once on `signoff/prims.toml` and once on `signoff/cccdta.toml` |
 | `make test` | builds every view, then runs `cargo test` and the Python tests, with no sign-off |
+| `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |
 
-Both commands first run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
+Both commands first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
-The SPICE view test simulates the emitted nfet and pfet cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). It reads the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`.
+The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`.
 
 ## Tools needed
 
@@ -34,6 +35,7 @@ The SPICE view test simulates the emitted nfet and pfet cells of eight fingers a
 | Magic | | extraction and DRC, called by `signoff` |
 | Netgen | | LVS, called by `signoff` |
 | KLayout | | the kit's DRC deck, called by `signoff` |
+| OpenROAD | `openroad` on PATH (`openroad -version` prints 26Q2 here) | reading every built LEF after the kit's technology LEF in `make test` |
 | sky130A | under `$PDK_ROOT` | models and rule decks |
 
 The Python tests read the kit's models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and fail when `PDK_ROOT` is not set.
