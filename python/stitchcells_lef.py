@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from stitchcells_sim import kit_file
+
 TECH_LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
 
 # Markers that the script prints through OpenROAD's own logger, so that they
@@ -40,14 +42,7 @@ class LefCheckError(Exception):
 
 
 def tech_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LefCheckError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-
-    path = Path(root) / TECH_LEF
-    if not path.is_file():
-        raise LefCheckError(f"the kit's technology LEF {path} does not exist")
-    return path
+    return kit_file(TECH_LEF, "the kit's technology LEF", LefCheckError)
 
 
 def built_lefs(folder):

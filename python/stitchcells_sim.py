@@ -21,15 +21,20 @@ class SimulationError(Exception):
     pass
 
 
-def kit_library():
+def kit_file(relative, what, error=SimulationError):
+    """A file of the kit under PDK_ROOT, which must exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+        raise error("PDK_ROOT is not set; it must name the folder that holds sky130A")
 
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SimulationError(f"the kit library {library} does not exist")
-    return library
+    path = Path(root) / relative
+    if not path.is_file():
+        raise error(f"{what} {path} does not exist")
+    return path
+
+
+def kit_library():
+    return kit_file("sky130A/libs.tech/combined/sky130.lib.spice", "the kit library")
 
 
 def check_log(output):
