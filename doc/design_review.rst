@@ -260,7 +260,8 @@ L 0.15 to 4 um, 1 to 16 fingers, body tie on, no ring) and ran them through
        reach cells, and one without the grown n-well failed nwell.1 at
        W = 0.42 and 0.475 um, each run once outside CI. Two draws of 200
        bare transistors over the review's ranges (seeds 31 and 32) passed
-       DRC and LVS of all 200 cells each, as a score outside CI. The tie
+       DRC and LVS of all 200 cells each, and a draw of 100 ringed ones
+       passed all 100, as a score outside CI. The tie
        logic is held by ``tests/ties.rs``.
    * - M2
      - ``signoff`` fails LVS of ``ring_ptap_2000x2000`` and
@@ -271,6 +272,7 @@ L 0.15 to 4 um, 1 to 16 fingers, body tie on, no ring) and ran them through
      - The lone rings left the signed-off sweep, and their ``tool:`` rows
        left the pending list. Every ring is signed off around the
        transistor that it encloses.
-     - The ``_ring`` cells of the same run, and the test
+     - The ``_ring`` cells of the same run, which hold the transistor
+       without ties of its own inside its ring, and the test
        ``ring_alone_is_one_net``, which reads back each kind of ring around
        a 2 um box and around the smallest box as one net.

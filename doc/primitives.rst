@@ -99,7 +99,9 @@ Primitive sweep
 
 ``stitchcells build`` writes the views of every sweep cell under ``build/``. A cell whose name ends
 in ``_bare`` is the transistor drawn alone with its body ties, as ``Mos::cell()`` draws it. A cell
-whose name ends in ``_ring`` has its body tie strapped on metal 1 to the ring of its kind. A pfet's
+whose name ends in ``_ring`` is the transistor drawn without ties (``without_body_tie()``) inside the
+ring of its kind, which is its body tie and port ``b``. A separate tie inside the ring would only add
+area. A pfet's
 n-tap ring sits inside a p-tap ring on ``vss``, 0.13 um outside the n-well (difftap.11). The ring's
 inner box keeps every layer of the transistor at its rule from the ring's tap, local interconnect and
 metal 1.
@@ -128,23 +130,26 @@ nfet_w420_l14180_f2_bare    d g s b          38.022
 pfet_w420_l14180_f2_bare    d g s b          39.539
 nfet_w420_l30000_f2_bare    d g s b          78.759
 pfet_w420_l30000_f2_bare    d g s b          81.747
-nfet_w420_l150_f1_ring      d g s b          6.055
-nfet_w420_l150_f2_ring      d g s b          7.053
-nfet_w420_l150_f8_ring      d g s b          13.038
-nfet_w5000_l150_f1_ring     d g s b          17.539
-nfet_w420_l2000_f1_ring     d g s b          10.347
-pfet_w420_l150_f1_ring      d g s b vss      13.583
-pfet_w420_l150_f2_ring      d g s b vss      15.116
-pfet_w420_l150_f8_ring      d g s b vss      24.313
-pfet_w5000_l150_f1_ring     d g s b vss      30.347
-pfet_w420_l2000_f1_ring     d g s b vss      20.178
+nfet_w420_l150_f1_ring      d g s b          4.756
+nfet_w420_l150_f2_ring      d g s b          5.754
+nfet_w420_l150_f8_ring      d g s b          11.739
+nfet_w5000_l150_f1_ring     d g s b          13.776
+nfet_w420_l2000_f1_ring     d g s b          9.048
+pfet_w420_l150_f1_ring      d g s b vss      11.586
+pfet_w420_l150_f2_ring      d g s b vss      13.119
+pfet_w420_l150_f8_ring      d g s b vss      22.317
+pfet_w5000_l150_f1_ring     d g s b vss      25.886
+pfet_w420_l2000_f1_ring     d g s b vss      18.182
 =========================== ================ ============
 
 Sign-off of the sweep
 ---------------------
 
 In that run every cell is clean in the kit's KLayout deck and in Magic's full rules, every cell
-matches its SPICE view in LVS with its ports in order, and the run took 7 s on an 8-core machine.
+matches its SPICE view in LVS with its ports in order, and the run took 5 s on an 8-core machine.
+Further draws outside CI, each run once through ``signoff run --only drc,lvs``, passed DRC and LVS
+of every cell: two sets of 200 bare transistors at random (seeds 31 and 32, W 0.42 to 7 um, L 0.15
+to 4 um, 1 to 16 fingers) and 100 ringed ones over the same ranges.
 The bench ``benches/prims_drive.sp`` compares the drain current of each extracted ringed cell with
 that of its fingers written as separate kit devices, with the gate and drain driven to the full
 1.8 V supply at tt, ss and ff. The ratio must lie within 1%. It guards against an extraction that

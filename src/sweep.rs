@@ -1,11 +1,11 @@
 //! The primitive sweep: transistors drawn alone with their body ties, and
-//! transistors inside the ring of their kind, a pfet in its n-well inside an
-//! n-tap ring and the whole inside a p-tap ring.
+//! transistors without ties inside the ring of their kind, a pfet in its
+//! n-well inside an n-tap ring and the whole inside a p-tap ring.
 
 use crate::cell::{Cell, MosKind};
 use crate::geom::{Nm, Rect};
 use crate::prims::guard_ring::{GuardRing, RingKind, LI_INSET, MET1_INSET};
-use crate::prims::mos::{Mos, END_SD, INNER_SD, ONE_TIE_STRIP, STRAP_WIDTH, TWO_TIE_STRIP};
+use crate::prims::mos::{Mos, END_SD, INNER_SD, ONE_TIE_STRIP, TWO_TIE_STRIP};
 use crate::tech::*;
 
 /// Inner box of a ring around `cell`: each layer kept at its own rule from
@@ -36,40 +36,21 @@ pub fn bare(mos: &Mos) -> Cell {
     cell
 }
 
-/// A transistor with its body tie joined to the ring of its kind
+/// A transistor without ties of its own inside the ring of its kind, which
+/// is its body tie
 pub fn mos_in_rings(mos: &Mos) -> Cell {
-    let device = mos.cell();
-    assert_eq!(device.net_shapes("b", Layer::Tap).count(), 1, "a ringed transistor has one tie");
+    let device = mos.without_body_tie().cell();
     let mut cell = Cell::new(format!("{}{RINGED}", mos.name()));
     cell.place(&device, 0, 0, "", &[]);
     cell.devices = device.devices.clone();
 
-    let (ring_kind, tap_implant) = match mos.kind {
-        MosKind::Nfet => (RingKind::Ptap, Layer::Psdm),
-        MosKind::Pfet => (RingKind::Ntap, Layer::Nsdm),
+    let ring_kind = match mos.kind {
+        MosKind::Nfet => RingKind::Ptap,
+        MosKind::Pfet => RingKind::Ntap,
     };
     let inner = ring_clearance(&device);
     let ring = GuardRing::new(ring_kind, inner, "b").expect("clearance box is on the grid");
     ring.draw(&mut cell);
-
-    // body tie implant widened to the ring, so the two merge
-    cell.draw(
-        tap_implant,
-        Rect::new(inner.x0, inner.y0, mos.implant_split_x(), inner.y1),
-    );
-
-    // body tie strap to the ring
-    let body = device
-        .net_shapes("b", Layer::Met1)
-        .next()
-        .expect("a sweep transistor has a body tie")
-        .rect;
-    let ring_left = ring.met1_sides()[2];
-    cell.draw_net(
-        Layer::Met1,
-        Rect::new(ring_left.x1, body.y0, body.x0, body.y0 + STRAP_WIDTH),
-        "b",
-    );
 
     for pin in device.pins.iter().filter(|p| p.net != "b") {
         cell.add_pin(&pin.net, pin.layer, pin.rect);

@@ -75,8 +75,9 @@ fn nfet_one_finger_in_its_ring() {
         .find(|c| c.name == "nfet_w420_l150_f1_ring")
         .expect("the sweep has nfet_w420_l150_f1_ring");
 
-    // ring inner box: diffusion spacing beyond the body tap and the strip
-    let inner_width = DIFF_SPACE + TAP + DIFF_SPACE + diffusion(1) + DIFF_SPACE;
+    // ring inner box: diffusion spacing each side of the strip, which has
+    // no tie of its own inside the ring
+    let inner_width = DIFF_SPACE + diffusion(1) + DIFF_SPACE;
 
     // metal 1 of the ring is centred on its tap, and the ring's psdm reaches
     // 125 inside its tap, where a poly contact keeps 110 from it
@@ -87,7 +88,7 @@ fn nfet_one_finger_in_its_ring() {
 
     // tap and its implant on both sides
     let ring = 2 * (TAP + IMPLANT_ENC_DIFF);
-    assert_eq!((inner_width, inner_height, ring), (1780, 1490, 830));
+    assert_eq!((inner_width, inner_height, ring), (1220, 1490, 830));
 
     assert_area(cell.area_um2(), inner_width + ring, inner_height + ring);
 }

@@ -248,11 +248,6 @@ impl Mos {
         }
     }
 
-    /// Boundary between the device implant and the left body tie's implant
-    pub fn implant_split_x(&self) -> Nm {
-        -IMPLANT_SPLIT
-    }
-
     pub fn devices(&self) -> Vec<Device> {
         (0..self.fingers)
             .map(|i| Device {
