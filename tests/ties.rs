@@ -127,3 +127,14 @@ fn every_tie_reads_back_as_the_body_net() {
         assert_ne!(net_at(Layer::Met1, label(port).x, label(port).y), body, "{port}");
     }
 }
+
+#[test]
+fn ring_replaces_the_ties_of_a_long_strip() {
+    let long = Mos::new(MosKind::Pfet, 5000, 2000, 8).unwrap();
+    assert_eq!(layout(&long), (vec![8], 2));
+    let ringed = stitchcells::sweep::mos_in_rings(&long);
+    let taps = ringed.shapes.iter().filter(|s| s.layer == Layer::Tap);
+    // four sides of the n-tap ring and four of the outer p-tap ring
+    assert_eq!(taps.count(), 8);
+    assert_eq!(ringed.net_shapes("b", Layer::Met2).count(), 0);
+}
