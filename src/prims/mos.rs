@@ -359,22 +359,20 @@ impl Mos {
         cell.draw_net(Layer::Met1, gate_pad, "g");
         cell.add_pin("g", Layer::Met1, gate_pad);
 
-        // device implant over each strip, meeting a tie's implant halfway
-        let has_tie_at = |x: Nm| ties.contains(&x);
-        for strip in &strips {
-            let left = if has_tie_at(strip.x0 - DIFF_SPACE - TAP_WIDTH) {
-                IMPLANT_SPLIT
-            } else {
-                IMPLANT_ENC_DIFF
-            };
-            let right = if has_tie_at(strip.x1() + DIFF_SPACE) {
-                IMPLANT_SPLIT
-            } else {
-                IMPLANT_ENC_DIFF
-            };
+        // Implants along the row of ties and strips. Two neighbours meet
+        // halfway across their gap, and the row's ends take the enclosure.
+        let mut row: Vec<(Nm, Nm, Layer)> = strips
+            .iter()
+            .map(|s| (s.x0, s.x1(), self.device_implant()))
+            .chain(ties.iter().map(|&x| (x, x + TAP_WIDTH, self.tap_implant())))
+            .collect();
+        row.sort_by_key(|&(x0, _, _)| x0);
+        for (index, &(x0, x1, implant)) in row.iter().enumerate() {
+            let left = if index == 0 { IMPLANT_ENC_DIFF } else { IMPLANT_SPLIT };
+            let right = if index + 1 == row.len() { IMPLANT_ENC_DIFF } else { IMPLANT_SPLIT };
             cell.draw(
-                self.device_implant(),
-                Rect::new(strip.x0 - left, -IMPLANT_ENC_DIFF, strip.x1() + right, w + IMPLANT_ENC_DIFF),
+                implant,
+                Rect::new(x0 - left, -IMPLANT_ENC_DIFF, x1 + right, w + IMPLANT_ENC_DIFF),
             );
         }
 
@@ -399,8 +397,8 @@ impl Mos {
         cell
     }
 
-    /// Tap strips at `ties`, each in its own implant, with their mcons at the
-    /// diffusion columns' heights. The end ties carry metal 1 from the source
+    /// Tap strips at `ties`, with their mcons at the diffusion columns'
+    /// heights. The end ties carry metal 1 from the source
     /// strap's bottom to the drain strap's top. A tie between strips sits
     /// between the straps, so every tie is joined by a metal 2 strap when
     /// there is more than one.
@@ -408,23 +406,15 @@ impl Mos {
         let w = self.w;
         let first = ties[0];
         let last = ties[ties.len() - 1];
+        let (mcon_lo, mcon_hi) = (mcon_ys[0], mcon_ys[mcon_ys.len() - 1] + MCON);
+        let via_y = (mcon_lo + mcon_hi) / 2;
         let mut via_xs = Vec::new();
-        let mut via_y = 0;
         for &x0 in ties {
             let tap = Rect::new(x0, 0, x0 + TAP_WIDTH, w);
             cell.draw_net(Layer::Tap, tap, "b");
-            let left = if x0 == first { IMPLANT_ENC_DIFF } else { IMPLANT_SPLIT };
-            let right = if x0 == last && ties.len() > 1 { IMPLANT_ENC_DIFF } else { IMPLANT_SPLIT };
-            cell.draw(
-                self.tap_implant(),
-                Rect::new(tap.x0 - left, -IMPLANT_ENC_DIFF, tap.x1 + right, w + IMPLANT_ENC_DIFF),
-            );
-
             let x = tap.x0 + DIFF_ENC_LICON_END;
             contact_stack(cell, x, (TAP_ENC_LICON_END, w - TAP_ENC_LICON_END), mcon_ys, "b");
-            let (mcon_lo, mcon_hi) = (mcon_ys[0], mcon_ys[mcon_ys.len() - 1] + MCON);
             let center = x + LICON / 2;
-            via_y = (mcon_lo + mcon_hi) / 2;
             let end = x0 == first || x0 == last;
             let metal = if end {
                 Rect::new(x - MET1_ENC_MCON, met1_y0, x + LICON + MET1_ENC_MCON, met1_y1)
