@@ -1,9 +1,9 @@
 //! Nets of a flat layout read back from its GDS: conductors that touch on
 //! one layer, and cuts that join the layers above and below them.
 //!
-//! Diffusion is left out because a gate splits it into source and drain,
-//! which this reader does not model. Taps, poly and metals are enough to
-//! trace a guard ring or a strap.
+//! Diffusion carries no net here, because a gate splits it into source and
+//! drain. A licon joins tap and poly to local interconnect but never
+//! diffusion, and `inspect` gives each diffusion region the net of its licons.
 
 use std::path::Path;
 
@@ -139,7 +139,7 @@ fn is_conductor(layer: Layer) -> bool {
 /// Layers a cut joins
 fn cut_joins(layer: Layer) -> Option<(&'static [Layer], Layer)> {
     match layer {
-        Layer::Licon => Some((&[Layer::Tap, Layer::Poly, Layer::Diff], Layer::Li)),
+        Layer::Licon => Some((&[Layer::Tap, Layer::Poly], Layer::Li)),
         Layer::Mcon => Some((&[Layer::Li], Layer::Met1)),
         Layer::Via1 => Some((&[Layer::Met1], Layer::Met2)),
         Layer::Via2 => Some((&[Layer::Met2], Layer::Met3)),
@@ -238,4 +238,60 @@ pub fn check_single_net(layout: &Layout, port: &str) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn net_at(layout: &Layout, net_of: &[Option<usize>], layer: Layer, rect: Rect) -> usize {
+        let index = layout.shapes.iter().position(|s| *s == (layer, rect)).unwrap();
+        net_of[index].unwrap()
+    }
+
+    #[test]
+    fn diffusion_does_not_join_its_contacts() {
+        let source = Rect::at(40, 125, 170, 170);
+        let drain = Rect::at(520, 125, 170, 170);
+        let layout = Layout {
+            name: "strip".into(),
+            shapes: vec![
+                (Layer::Diff, Rect::new(0, 0, 730, 420)),
+                (Layer::Poly, Rect::new(290, -130, 440, 550)),
+                (Layer::Licon, source),
+                (Layer::Licon, drain),
+                (Layer::Li, source.grow_xy(0, 85)),
+                (Layer::Li, drain.grow_xy(0, 85)),
+            ],
+            labels: Vec::new(),
+        };
+        let net_of = nets(&layout);
+        assert_eq!(net_of[0], None);
+        assert_ne!(
+            net_at(&layout, &net_of, Layer::Li, source.grow_xy(0, 85)),
+            net_at(&layout, &net_of, Layer::Li, drain.grow_xy(0, 85))
+        );
+        assert_eq!(
+            net_at(&layout, &net_of, Layer::Licon, source),
+            net_at(&layout, &net_of, Layer::Li, source.grow_xy(0, 85))
+        );
+    }
+
+    #[test]
+    fn licon_joins_tap_and_poly_to_li() {
+        let cut = Rect::at(60, 60, 170, 170);
+        let layout = Layout {
+            name: "cuts".into(),
+            shapes: vec![
+                (Layer::Tap, Rect::new(0, 0, 290, 290)),
+                (Layer::Licon, cut),
+                (Layer::Li, Rect::new(60, -20, 1000, 310)),
+                (Layer::Licon, cut.translate(700, 0)),
+                (Layer::Poly, Rect::new(710, 0, 990, 290)),
+            ],
+            labels: Vec::new(),
+        };
+        let net_of = nets(&layout);
+        assert!(net_of.iter().all(|net| *net == net_of[0]), "{net_of:?}");
+    }
 }
