@@ -6,6 +6,7 @@ pub mod cli;
 pub mod connect;
 pub mod emit;
 pub mod geom;
+pub mod inspect;
 pub mod prims;
 pub mod sweep;
 pub mod tech;
