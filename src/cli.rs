@@ -1,17 +1,37 @@
-//! Command line: build the sweep's views, list the sweep, or draw one transistor.
+//! Command line: build the sweep's views, list the sweep, draw one
+//! transistor, or check the layout of written cells.
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use crate::cell::MosKind;
 use crate::emit::write_views;
+use crate::connect::read_gds;
 use crate::geom::parse_um;
+use crate::inspect;
 use crate::prims::mos::Mos;
 use crate::sweep;
 use crate::tech::Kit;
 
 pub const USAGE: &str = "usage: stitchcells build [--out DIR] [--kit sky130]
        stitchcells sweep [--kit sky130]
-       stitchcells mos --kind nfet|pfet --w UM --l UM --fingers N [--tie body|none] [--out DIR] [--kit sky130]";
+       stitchcells mos --kind nfet|pfet --w UM --l UM --fingers N [--tie body|none] [--out DIR] [--kit sky130]
+       stitchcells check [--alone] CELL.gds [CELL.gds ...]
+       stitchcells check --sweep DIR";
+
+/// Why a command failed
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Error {
+    /// The command could not run as given, and the usage is printed after it
+    Usage(String),
+    /// The command ran and found failures. Its report still goes to stdout.
+    Failed { report: String, message: String },
+}
+
+impl From<String> for Error {
+    fn from(message: String) -> Self {
+        Error::Usage(message)
+    }
+}
 
 /// Options of one command, each given at most once
 struct Options {
@@ -62,7 +82,14 @@ impl Options {
 }
 
 /// Runs one command and returns what it prints
-pub fn run(args: &[String]) -> Result<String, String> {
+pub fn run(args: &[String]) -> Result<String, Error> {
+    match args.split_first() {
+        Some((command, rest)) if command == "check" => check(rest),
+        _ => Ok(draw(args)?),
+    }
+}
+
+fn draw(args: &[String]) -> Result<String, String> {
     let (command, rest) = args
         .split_first()
         .ok_or_else(|| "no command given".to_string())?;
@@ -113,4 +140,102 @@ pub fn run(args: &[String]) -> Result<String, String> {
         "help" | "--help" | "-h" => Ok(format!("{USAGE}\n")),
         other => Err(format!("unknown command '{other}'")),
     }
+}
+
+/// One cell's lines: "CELL: pass", or each of its failures
+fn check_one(path: &Path, expected: Option<&str>, alone: bool) -> Result<String, Vec<String>> {
+    if !path.is_file() {
+        return Err(vec![format!("{}: no such file", path.display())]);
+    }
+    let layout = read_gds(path).map_err(|e| vec![e])?;
+    if let Some(name) = expected.filter(|&name| name != layout.name) {
+        return Err(vec![format!(
+            "{}: holds the cell '{}' instead of '{name}'",
+            path.display(),
+            layout.name
+        )]);
+    }
+    inspect::check(&layout, alone)?;
+    Ok(format!("{}: pass", layout.name))
+}
+
+/// `check [--alone] CELL.gds ...` or `check --sweep DIR`
+fn check(args: &[String]) -> Result<String, Error> {
+    let mut alone = false;
+    let mut sweep_dir: Option<PathBuf> = None;
+    let mut files: Vec<PathBuf> = Vec::new();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--alone" if alone => return Err("--alone is given twice".to_string().into()),
+            "--alone" => alone = true,
+            "--sweep" if sweep_dir.is_some() => return Err("--sweep is given twice".to_string().into()),
+            "--sweep" => {
+                let dir = rest
+                    .next()
+                    .filter(|v| !v.starts_with("--"))
+                    .ok_or_else(|| "--sweep needs a folder".to_string())?;
+                sweep_dir = Some(PathBuf::from(dir));
+            }
+            flag if flag.starts_with("--") => return Err(format!("unknown argument '{flag}'").into()),
+            file => files.push(PathBuf::from(file)),
+        }
+    }
+
+    // Each sweep cell is checked with `alone` exactly when the sweep drew it
+    // through `sweep::bare`.
+    let jobs: Vec<(PathBuf, Option<String>, bool)> = match sweep_dir {
+        Some(_) if alone => {
+            return Err("--alone is not given with --sweep, which decides it for each cell".to_string().into())
+        }
+        Some(_) if !files.is_empty() => {
+            return Err("check takes either --sweep DIR or GDS files, not both".to_string().into())
+        }
+        Some(dir) => {
+            if !dir.is_dir() {
+                return Err(Error::Failed {
+                    report: String::new(),
+                    message: format!("check --sweep: {} is not a folder", dir.display()),
+                });
+            }
+            let bare: Vec<String> = sweep::bare_transistors().iter().map(|m| sweep::bare(m).name).collect();
+            sweep::cells()
+                .into_iter()
+                .map(|cell| {
+                    let path = dir.join(format!("{}.gds", cell.name));
+                    let alone = bare.contains(&cell.name);
+                    (path, Some(cell.name), alone)
+                })
+                .collect()
+        }
+        None if files.is_empty() => return Err("check needs a GDS file or --sweep DIR".to_string().into()),
+        None => files.into_iter().map(|path| (path, None, alone)).collect(),
+    };
+
+    let mut report = String::new();
+    let mut failures: Vec<String> = Vec::new();
+    let mut failed = 0;
+    for (path, expected, alone) in &jobs {
+        match check_one(path, expected.as_deref(), *alone) {
+            Ok(line) => report.push_str(&format!("{line}\n")),
+            Err(lines) => {
+                failed += 1;
+                for line in lines {
+                    report.push_str(&format!("{line}\n"));
+                    failures.push(line);
+                }
+            }
+        }
+    }
+    if failed == 0 {
+        return Ok(report);
+    }
+    Err(Error::Failed {
+        report,
+        message: format!(
+            "check failed for {failed} of {} cells:\n{}",
+            jobs.len(),
+            failures.join("\n")
+        ),
+    })
 }

@@ -1,16 +1,23 @@
 use std::process::ExitCode;
 
+use stitchcells::cli::{self, Error};
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    match stitchcells::cli::run(&args) {
+    match cli::run(&args) {
         Ok(text) => {
             print!("{text}");
             ExitCode::SUCCESS
         }
-        Err(message) => {
+        Err(Error::Usage(message)) => {
             eprintln!("stitchcells: {message}");
-            eprintln!("{}", stitchcells::cli::USAGE);
+            eprintln!("{}", cli::USAGE);
             ExitCode::from(2)
+        }
+        Err(Error::Failed { report, message }) => {
+            print!("{report}");
+            eprintln!("stitchcells: {message}");
+            ExitCode::from(1)
         }
     }
 }

@@ -24,6 +24,12 @@ Both commands first clear `build/gds`, `build/lef` and `build/spice` and run the
 
 The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`.
 
+## Layout check
+
+`stitchcells check CELL.gds ...` reads each flat GDS back and finds its transistors. A finger is a poly gate that crosses a diffusion strip from below to above, and the diffusion on each side of it takes the net of the licons drawn there. The fingers of one gate net between the same two diffusion nets form a device, which is named after the labels of its nets (for example g/d/s), and a finger whose gate and both sides are one net is a dummy. A cell passes when every channel lies inside a closed band of tap, and when every strip of a row that holds two devices or more begins and ends with a dummy. A cell with no transistor fails, as does a diffusion region that holds licons of two nets.
+
+`--alone` drops the ring rule for a transistor drawn alone with its own ties, which a block will enclose later. `stitchcells check --sweep build/gds` checks the written GDS of every sweep cell, with `--alone` for exactly the `_bare` cells. The command prints `CELL: pass` or each failure of the cell, and it exits with status 1 when any cell fails or a file is missing or cannot be read.
+
 ## Tools needed
 
 | tool | version | used for |
