@@ -127,6 +127,17 @@ impl Cell {
         }
     }
 
+    /// Mirrors the cell about the x axis
+    pub fn mirror_y(&mut self) {
+        let flip = |r: Rect| Rect::new(r.x0, -r.y1, r.x1, -r.y0);
+        for shape in &mut self.shapes {
+            shape.rect = flip(shape.rect);
+        }
+        for pin in &mut self.pins {
+            pin.rect = flip(pin.rect);
+        }
+    }
+
     /// Moves the cell so that its bounding box starts at the origin
     pub fn normalize(&mut self) {
         if let Some(b) = self.bbox() {

@@ -3,26 +3,13 @@
 //! n-well inside an n-tap ring and the whole inside a p-tap ring.
 
 use crate::cell::{Cell, MosKind};
+use crate::prims::array::{ArrayDevice, DeviceArray};
+use crate::prims::diff_pair::{DiffPair, PairStyle};
+use crate::prims::mirror::{Mirror, Order};
 use crate::geom::{Nm, Rect};
-use crate::prims::guard_ring::{GuardRing, RingKind, LI_INSET, MET1_INSET};
+use crate::prims::guard_ring::{enclose, GuardRing, RingKind};
 use crate::prims::mos::{Mos, END_SD, INNER_SD, ONE_TIE_STRIP, TWO_TIE_STRIP};
 use crate::tech::*;
-
-/// Inner box of a ring around `cell`: each layer kept at its own rule from
-/// the ring's tap, local interconnect and metal 1 bands
-fn ring_clearance(cell: &Cell) -> Rect {
-    let keep: [(&[Layer], Nm); 5] = [
-        (&[Layer::Diff, Layer::Tap], DIFF_SPACE),
-        (&[Layer::Poly], POLY_DIFF_SPACE),
-        (&[Layer::Licon], POLY_LICON_PDIFF_SPACE),
-        (&[Layer::Li], LI_SPACE - LI_INSET),
-        (&[Layer::Met1], MET1_SPACE - MET1_INSET),
-    ];
-    keep.iter()
-        .filter_map(|(layers, space)| cell.bbox_of(layers).map(|b| b.grow(*space)))
-        .reduce(|a, b| a.union(&b))
-        .expect("a transistor draws diffusion")
-}
 
 /// Name suffixes of a transistor drawn alone and of one inside its rings
 pub const BARE: &str = "_bare";
@@ -40,35 +27,7 @@ pub fn bare(mos: &Mos) -> Cell {
 /// is its body tie
 pub fn mos_in_rings(mos: &Mos) -> Cell {
     let device = mos.without_body_tie().cell();
-    let mut cell = Cell::new(format!("{}{RINGED}", mos.name()));
-    cell.place(&device, 0, 0, "", &[]);
-    cell.devices = device.devices.clone();
-
-    let ring_kind = match mos.kind {
-        MosKind::Nfet => RingKind::Ptap,
-        MosKind::Pfet => RingKind::Ntap,
-    };
-    let inner = ring_clearance(&device);
-    let ring = GuardRing::new(ring_kind, inner, "b").expect("clearance box is on the grid");
-    ring.draw(&mut cell);
-
-    for pin in device.pins.iter().filter(|p| p.net != "b") {
-        cell.add_pin(&pin.net, pin.layer, pin.rect);
-    }
-    cell.add_pin("b", Layer::Met1, ring.pin_rect());
-    cell.ports = ["d", "g", "s", "b"].map(String::from).to_vec();
-
-    if mos.kind == MosKind::Pfet {
-        let well = ring.extent();
-        let outer_inner = well.grow(PTAP_NWELL_SPACE);
-        let outer = GuardRing::new(RingKind::Ptap, outer_inner, "vss")
-            .expect("well box is on the grid");
-        outer.draw(&mut cell);
-        cell.add_pin("vss", Layer::Met1, outer.pin_rect());
-        cell.ports.push("vss".into());
-    }
-    cell.normalize();
-    cell
+    enclose(&device, mos.kind, format!("{}{RINGED}", mos.name()))
 }
 
 /// A ring drawn alone around an inner box of `side` nm. It is not a sweep
@@ -134,9 +93,73 @@ pub fn transistors() -> Vec<Mos> {
     list
 }
 
+/// Unit of the matched cells at minimum size: the least W and L, and two
+/// fingers, so that every unit ends in its source
+fn least_unit(kind: MosKind) -> Mos {
+    Mos::new(kind, MOS_W_MIN, MOS_L_MIN, 2).expect("the least unit is legal")
+}
+
+/// Mirrors 1:1, 1:2 and 1:4 in both orders, and two pfet mirrors
+pub fn mirrors() -> Vec<Mirror> {
+    let mut list = Vec::new();
+    for (kind, ratio, order) in [
+        (MosKind::Nfet, [1, 1], Order::CommonCentroid),
+        (MosKind::Nfet, [1, 1], Order::Interdigitated),
+        (MosKind::Nfet, [1, 2], Order::CommonCentroid),
+        (MosKind::Nfet, [1, 2], Order::Interdigitated),
+        (MosKind::Nfet, [1, 4], Order::CommonCentroid),
+        (MosKind::Nfet, [1, 4], Order::Interdigitated),
+        (MosKind::Pfet, [1, 2], Order::CommonCentroid),
+        (MosKind::Pfet, [1, 4], Order::Interdigitated),
+    ] {
+        list.push(Mirror::new(least_unit(kind), &ratio, 1, order).expect("sweep mirrors are legal"));
+    }
+    list
+}
+
+/// Both pair styles of both kinds
+pub fn pairs() -> Vec<DiffPair> {
+    let mut list = Vec::new();
+    for kind in [MosKind::Nfet, MosKind::Pfet] {
+        for style in [PairStyle::Interdigitated, PairStyle::CommonCentroid] {
+            list.push(DiffPair::new(least_unit(kind), style, 1).expect("sweep pairs are legal"));
+        }
+    }
+    list
+}
+
+/// Two-row arrays: four devices of their own gates and drains, and three
+/// devices of one-finger units, whose rows break into strips
+pub fn arrays() -> Vec<DeviceArray> {
+    let own = |letters: &str| -> Vec<ArrayDevice> {
+        letters
+            .chars()
+            .map(|c| {
+                let lower = c.to_ascii_lowercase();
+                ArrayDevice::new(c, &format!("d{lower}"), &format!("g{lower}"))
+            })
+            .collect()
+    };
+    let one_finger = Mos::new(MosKind::Pfet, MOS_W_MIN, MOS_L_MIN, 1).expect("legal unit");
+    vec![
+        DeviceArray::new(least_unit(MosKind::Nfet), &["ABCD", "DCBA"], own("ABCD"), 1)
+            .expect("sweep arrays are legal"),
+        DeviceArray::new(one_finger, &["ABC", "CBA"], own("ABC"), 1).expect("sweep arrays are legal"),
+    ]
+}
+
+/// The array behind every matched cell of the sweep
+pub fn matched() -> Vec<DeviceArray> {
+    let mut list: Vec<DeviceArray> = mirrors().iter().map(|m| m.array().expect("checked")).collect();
+    list.extend(pairs().iter().map(|p| p.array().expect("checked")));
+    list.extend(arrays());
+    list
+}
+
 /// Every cell of the primitive sweep
 pub fn cells() -> Vec<Cell> {
     let mut list: Vec<Cell> = bare_transistors().iter().map(bare).collect();
     list.extend(transistors().iter().map(mos_in_rings));
+    list.extend(matched().iter().map(DeviceArray::cell));
     list
 }

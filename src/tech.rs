@@ -127,6 +127,7 @@ pub const IMPLANT_WIDTH: Nm = 380; // nsdm.2, psdm.2
 pub const POLY_DIFF_SPACE: Nm = 75; // poly.4
 pub const DIFF_EXT_GATE: Nm = 250; // poly.7
 pub const POLY_EXT_GATE: Nm = 130; // poly.8
+pub const POLY_SPACE: Nm = 210; // poly.2
 
 // licon
 pub const LICON: Nm = 170; // licon.1
@@ -140,6 +141,7 @@ pub const LICON_GATE_SPACE: Nm = 55; // licon.11
 pub const POLY_LICON_DIFF_SPACE: Nm = 190; // licon.14
 pub const POLY_LICON_PDIFF_SPACE: Nm = 235; // licon.9 + psdm.5a
 pub const NPC_ENC_POLY_LICON: Nm = 100; // cifoutput NPC, grow 100
+pub const NPC_SPACE: Nm = 270; // npc.2
 pub const NPC_DIFF_LICON_SPACE: Nm = 90; // licon.4
 
 // latch-up: Magic's full rules grow each tap contact by this much, in

@@ -2,7 +2,7 @@
 //! sides so that it is closed by construction, with contacts, local
 //! interconnect and metal 1 all the way round.
 
-use crate::cell::Cell;
+use crate::cell::{Cell, MosKind};
 use crate::geom::{Nm, Rect};
 use crate::prims::mos::{ParamError, TAP_WIDTH};
 use crate::tech::*;
@@ -169,4 +169,57 @@ impl GuardRing {
     pub fn area_um2(&self) -> f64 {
         self.cell().area_um2()
     }
+}
+
+/// Inner box of a ring around `cell`: each layer kept at its own rule from
+/// the ring's tap, local interconnect and metal 1 bands. Metal 2 and 3 have
+/// nothing in the ring to keep apart from, and stay inside it.
+pub fn clearance(cell: &Cell) -> Rect {
+    let keep: [(&[Layer], Nm); 6] = [
+        (&[Layer::Diff, Layer::Tap], DIFF_SPACE),
+        (&[Layer::Poly], POLY_DIFF_SPACE),
+        (&[Layer::Licon], POLY_LICON_PDIFF_SPACE),
+        (&[Layer::Li], LI_SPACE - LI_INSET),
+        (&[Layer::Met1], MET1_SPACE - MET1_INSET),
+        (&[Layer::Via1, Layer::Met2, Layer::Via2, Layer::Met3], 0),
+    ];
+    keep.iter()
+        .filter_map(|(layers, space)| cell.bbox_of(layers).map(|b| b.grow(*space)))
+        .reduce(|a, b| a.union(&b))
+        .expect("an enclosed cell draws diffusion")
+}
+
+/// Ring of the body's kind around the untied devices of `core`, which is
+/// their body tie `b`. A pfet's n-well ring sits inside a p-tap ring `vss`.
+/// The core's pins are kept, except its own `b`.
+pub fn enclose(core: &Cell, kind: MosKind, name: String) -> Cell {
+    let mut cell = Cell::new(name);
+    cell.place(core, 0, 0, "", &[]);
+    cell.devices = core.devices.clone();
+
+    let ring_kind = match kind {
+        MosKind::Nfet => RingKind::Ptap,
+        MosKind::Pfet => RingKind::Ntap,
+    };
+    let ring = GuardRing::new(ring_kind, clearance(core), "b").expect("clearance box is on the grid");
+    ring.draw(&mut cell);
+
+    for pin in core.pins.iter().filter(|p| p.net != "b") {
+        cell.add_pin(&pin.net, pin.layer, pin.rect);
+    }
+    cell.add_pin("b", Layer::Met1, ring.pin_rect());
+    cell.ports = core.ports.clone();
+    if !cell.ports.iter().any(|p| p == "b") {
+        cell.ports.push("b".into());
+    }
+
+    if kind == MosKind::Pfet {
+        let outer_inner = ring.extent().grow(PTAP_NWELL_SPACE);
+        let outer = GuardRing::new(RingKind::Ptap, outer_inner, "vss").expect("well box is on the grid");
+        outer.draw(&mut cell);
+        cell.add_pin("vss", Layer::Met1, outer.pin_rect());
+        cell.ports.push("vss".into());
+    }
+    cell.normalize();
+    cell
 }

@@ -1,6 +1,9 @@
 //! Layout primitives.
 
+pub mod array;
+pub mod diff_pair;
 pub mod guard_ring;
+pub mod mirror;
 pub mod mos;
 
 use crate::geom::{snap_down, Nm};

@@ -105,8 +105,8 @@ impl Strip {
 }
 
 /// Licons stacked in [lo, hi] at `x`, mcons at `mcon_ys` and local
-/// interconnect over both
-fn contact_stack(cell: &mut Cell, x: Nm, (lo, hi): (Nm, Nm), mcon_ys: &[Nm], net: &str) {
+/// interconnect over both. With no mcons the stack ends on local interconnect.
+pub(crate) fn contact_stack(cell: &mut Cell, x: Nm, (lo, hi): (Nm, Nm), mcon_ys: &[Nm], net: &str) {
     let licon_ys = cuts(lo, hi, LICON, LICON_SPACE);
     for &y in &licon_ys {
         cell.draw_net(Layer::Licon, Rect::at(x, y, LICON, LICON), net);
@@ -115,9 +115,11 @@ fn contact_stack(cell: &mut Cell, x: Nm, (lo, hi): (Nm, Nm), mcon_ys: &[Nm], net
         cell.draw_net(Layer::Mcon, Rect::at(x, y, MCON, MCON), net);
     }
     let li_end = LI_ENC_LICON_END + GRID;
-    let contacts = Rect::new(x, licon_ys[0] - li_end, x + LICON, licon_ys[licon_ys.len() - 1] + LICON + li_end);
-    let mcons = Rect::new(x, mcon_ys[0], x + MCON, mcon_ys[mcon_ys.len() - 1] + MCON);
-    cell.draw_net(Layer::Li, contacts.union(&mcons), net);
+    let mut li = Rect::new(x, licon_ys[0] - li_end, x + LICON, licon_ys[licon_ys.len() - 1] + LICON + li_end);
+    if let (Some(first), Some(last)) = (mcon_ys.first(), mcon_ys.last()) {
+        li = li.union(&Rect::new(x, *first, x + MCON, last + MCON));
+    }
+    cell.draw_net(Layer::Li, li, net);
 }
 
 impl Mos {
@@ -147,8 +149,13 @@ impl Mos {
 
     pub fn name(&self) -> String {
         let tie = if self.body_tie { "" } else { "_notie" };
+        format!("{}{tie}", self.size_name())
+    }
+
+    /// Kind, W, L and fingers, as every cell built from this unit names it
+    pub fn size_name(&self) -> String {
         format!(
-            "{}_w{}_l{}_f{}{tie}",
+            "{}_w{}_l{}_f{}",
             self.kind.short_name(),
             self.w,
             self.l,
@@ -156,7 +163,8 @@ impl Mos {
         )
     }
 
-    fn pitch(&self) -> Nm {
+    /// Gate to gate distance of contacted fingers
+    pub fn pitch(&self) -> Nm {
         self.l + INNER_SD
     }
 
@@ -226,7 +234,7 @@ impl Mos {
         strip.x0 + END_SD + i as Nm * self.pitch()
     }
 
-    fn device_implant(&self) -> Layer {
+    pub fn device_implant(&self) -> Layer {
         match self.kind {
             MosKind::Nfet => Layer::Nsdm,
             MosKind::Pfet => Layer::Psdm,
@@ -241,7 +249,7 @@ impl Mos {
     }
 
     /// Poly contact to diffusion spacing for this device's diffusion
-    fn gate_contact_space(&self) -> Nm {
+    pub fn gate_contact_space(&self) -> Nm {
         match self.kind {
             MosKind::Nfet => POLY_LICON_DIFF_SPACE,
             MosKind::Pfet => POLY_LICON_PDIFF_SPACE,
