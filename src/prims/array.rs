@@ -711,6 +711,36 @@ impl DeviceArray {
         self.rows.iter().all(|row| self.orient(row).len() == 1)
     }
 
+    /// True when the pattern gives every device one centroid: the rows are
+    /// unbroken and of one length, the devices' mean unit positions agree,
+    /// and each device has the same share of its units in every row, which
+    /// holds whatever the spacing between rows
+    pub fn common_centroid(&self) -> bool {
+        let length = self.rows[0].len();
+        if !self.unbroken() || self.rows.iter().any(|r| r.len() != length) {
+            return false;
+        }
+        let spread = |letter: char| {
+            let units = self.unit_positions(letter);
+            let count = units.len();
+            let sum: usize = units.iter().map(|&(_, i)| i).sum();
+            let per_row: Vec<usize> = (0..self.rows.len())
+                .map(|r| units.iter().filter(|&&(row, _)| row == r).count())
+                .collect();
+            (count, sum, per_row)
+        };
+        let (count, sum, per_row) = spread(self.devices[0].letter);
+        self.devices.iter().skip(1).all(|device| {
+            let (n, s, rows) = spread(device.letter);
+            s * count == sum * n && rows.iter().zip(&per_row).all(|(a, b)| a * count == b * n)
+        })
+    }
+
+    /// Strips of each row, for tests and messages
+    pub fn strip_count(&self, row: usize) -> usize {
+        self.orient(&self.rows[row]).len()
+    }
+
     /// Diffusion left outside the latch-up reach of the ring's contacts
     /// (LU.2, LU.3) is refused, because the array has no tap rows inside
     fn check_reach(&self) -> Result<(), ParamError> {
@@ -773,5 +803,84 @@ pub fn dummy_suffix(dummies: u32) -> String {
         String::new()
     } else {
         format!("_d{dummies}")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::MosKind;
+
+    fn unit(fingers: u32) -> Mos {
+        Mos::new(MosKind::Nfet, 420, 150, fingers).unwrap()
+    }
+
+    fn own(letters: &str) -> Vec<ArrayDevice> {
+        letters
+            .chars()
+            .map(|c| ArrayDevice::new(c, &format!("d{c}"), &format!("g{c}")))
+            .collect()
+    }
+
+    #[test]
+    fn units_ending_in_their_source_share_one_strip() {
+        let array = DeviceArray::new(unit(2), &["ABCD", "DCBA"], own("ABCD"), 1).unwrap();
+        assert_eq!((array.strip_count(0), array.strip_count(1)), (1, 1));
+        assert!(array.common_centroid());
+    }
+
+    #[test]
+    fn one_finger_units_of_three_devices_break_the_row() {
+        let array = DeviceArray::new(unit(1), &["ABC"], own("ABC"), 1).unwrap();
+        assert_eq!(array.strip_count(0), 2);
+        assert!(!array.common_centroid());
+        // two units share their source, and a drain is shared only within a device
+        let array = DeviceArray::new(unit(1), &["ABBA"], own("AB"), 1).unwrap();
+        assert_eq!(array.strip_count(0), 1);
+    }
+
+    #[test]
+    fn centroids_by_pattern_in_both_orders() {
+        for rows in [["AB", "BA"], ["BA", "AB"]] {
+            assert!(DeviceArray::new(unit(2), &rows, own("AB"), 1).unwrap().common_centroid());
+        }
+        for row in ["AABB", "BBAA"] {
+            assert!(!DeviceArray::new(unit(2), &[row], own("AB"), 1).unwrap().common_centroid());
+        }
+        // equal mean positions, but one device lies wholly in the lower row
+        let rows = ["ABBA", "BBBB"];
+        assert!(!DeviceArray::new(unit(2), &rows, own("AB"), 1).unwrap().common_centroid());
+    }
+
+    #[test]
+    fn every_strip_end_gets_its_dummies() {
+        let array = DeviceArray::new(unit(1), &["ABC"], own("ABC"), 2).unwrap();
+        let devices = array.devices_in_order();
+        // two strips of 2 + 2 and 2 + 1 active fingers
+        assert_eq!(devices.len(), 3 + 4 * 2);
+        let dummies = devices.iter().filter(|d| d.drain == d.gate && d.gate == d.source).count();
+        assert_eq!(dummies, 8);
+    }
+
+    #[test]
+    fn refuses_what_it_cannot_draw() {
+        let error = |rows: &[&str], devices: Vec<ArrayDevice>, dummies: u32| {
+            DeviceArray::new(unit(2), rows, devices, dummies).unwrap_err().param
+        };
+        assert_eq!(error(&[], own("A"), 1), "rows");
+        assert_eq!(error(&["AB"], own("A"), 1), "rows");
+        assert_eq!(error(&["A"], own("AB"), 1), "devices");
+        assert_eq!(error(&["A"], own("A"), 0), "dummies");
+        assert_eq!(error(&["A"], vec![ArrayDevice::new('A', "s", "g")], 1), "devices");
+        assert_eq!(error(&["a"], vec![ArrayDevice::new('a', "d", "g")], 1), "devices");
+    }
+
+    #[test]
+    fn diffusion_beyond_the_ring_reach_is_refused() {
+        let tall = Mos::new(MosKind::Nfet, 20_000, 150, 40).unwrap();
+        let error = DeviceArray::new(tall, &["AB", "BA"], own("AB"), 1).unwrap_err();
+        assert!(error.message.contains("latch-up reach"), "{error}");
+        // one row of the same unit stays within reach of the ring's top and bottom
+        assert!(DeviceArray::new(tall, &["AB"], own("AB"), 1).is_ok());
     }
 }
