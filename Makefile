@@ -1,11 +1,15 @@
 PYTHON ?= python3
 VENV := .venv
 
-.PHONY: views signoff test venv
+.PHONY: views check signoff test venv
 
 views:
 	rm -rf build/gds build/lef build/spice
 	cargo run --release --locked --bin stitchcells -- build
+
+# Guard rings and end dummies of every sweep cell, as built by views
+check:
+	cargo run --release --locked --bin stitchcells -- check --sweep build/gds
 
 # Both configurations are judged even when the first one fails
 signoff: views
@@ -15,6 +19,7 @@ signoff: views
 	exit $$status
 
 test: views venv
+	$(MAKE) check
 	cargo test --release --locked
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider python/tests
 

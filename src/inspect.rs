@@ -230,7 +230,11 @@ fn gates_of(strip: &Rect, polys: &[(usize, Rect)], errors: &mut Vec<String>) -> 
 }
 
 /// Channels that a flood fill from outside the layout reaches without
-/// crossing tap, on a grid cut at every edge of the taps and channels
+/// crossing tap of their body's kind, on a grid cut at every edge of the
+/// taps and channels. A channel under n implant is an nfet, whose ring is
+/// p-tap (tap under p implant), and the other way round for a pfet, so the
+/// outer p-tap ring of a pfet does not stand in for its n-tap ring. A
+/// channel under no implant may be enclosed by tap of either kind.
 fn open_channels(layout: &Layout, channels: &[Rect]) -> Vec<usize> {
     let Some(bbox) = layout
         .shapes
@@ -246,6 +250,11 @@ fn open_channels(layout: &Layout, channels: &[Rect]) -> Vec<usize> {
         .filter(|(layer, _)| *layer == Layer::Tap)
         .map(|(_, r)| *r)
         .collect();
+    let under = |rect: &Rect, implant: Layer| {
+        layout.shapes.iter().any(|(layer, r)| {
+            *layer == implant && r.x0 < rect.x1 && rect.x0 < r.x1 && r.y0 < rect.y1 && rect.y0 < r.y1
+        })
+    };
     let outside = bbox.grow(crate::geom::GRID);
     let edges = |pick: fn(&Rect) -> [Nm; 2]| {
         let mut values: Vec<Nm> = taps
@@ -267,37 +276,53 @@ fn open_channels(layout: &Layout, channels: &[Rect]) -> Vec<usize> {
         start..end
     };
 
-    let mut wall = vec![false; columns * rows];
-    for tap in &taps {
-        for i in span(&xs, tap.x0, tap.x1) {
-            for j in span(&ys, tap.y0, tap.y1) {
-                wall[i * rows + j] = true;
+    // grid cells reached from outside, with the given taps as walls
+    let flood = |walls: &[&Rect]| {
+        let mut wall = vec![false; columns * rows];
+        for tap in walls {
+            for i in span(&xs, tap.x0, tap.x1) {
+                for j in span(&ys, tap.y0, tap.y1) {
+                    wall[i * rows + j] = true;
+                }
             }
         }
-    }
-
-    let mut reached = vec![false; columns * rows];
-    let mut queue: VecDeque<(usize, usize)> = VecDeque::from([(0, 0)]);
-    reached[0] = true;
-    while let Some((i, j)) = queue.pop_front() {
-        let neighbours = [
-            (i.wrapping_sub(1), j),
-            (i + 1, j),
-            (i, j.wrapping_sub(1)),
-            (i, j + 1),
-        ];
-        for (a, b) in neighbours {
-            if a < columns && b < rows && !wall[a * rows + b] && !reached[a * rows + b] {
-                reached[a * rows + b] = true;
-                queue.push_back((a, b));
+        let mut reached = vec![false; columns * rows];
+        let mut queue: VecDeque<(usize, usize)> = VecDeque::from([(0, 0)]);
+        reached[0] = true;
+        while let Some((i, j)) = queue.pop_front() {
+            let neighbours = [
+                (i.wrapping_sub(1), j),
+                (i + 1, j),
+                (i, j.wrapping_sub(1)),
+                (i, j + 1),
+            ];
+            for (a, b) in neighbours {
+                if a < columns && b < rows && !wall[a * rows + b] && !reached[a * rows + b] {
+                    reached[a * rows + b] = true;
+                    queue.push_back((a, b));
+                }
             }
         }
-    }
+        reached
+    };
+    let every: Vec<&Rect> = taps.iter().collect();
+    let ptap: Vec<&Rect> = taps.iter().filter(|t| under(t, Layer::Psdm)).collect();
+    let ntap: Vec<&Rect> = taps.iter().filter(|t| under(t, Layer::Nsdm)).collect();
+    let reached_any = flood(&every);
+    let reached_ptap = flood(&ptap);
+    let reached_ntap = flood(&ntap);
 
     channels
         .iter()
         .enumerate()
         .filter(|(_, c)| {
+            let reached = if under(c, Layer::Nsdm) {
+                &reached_ptap
+            } else if under(c, Layer::Psdm) {
+                &reached_ntap
+            } else {
+                &reached_any
+            };
             span(&xs, c.x0, c.x1).any(|i| span(&ys, c.y0, c.y1).any(|j| reached[i * rows + j]))
         })
         .map(|(index, _)| index)

@@ -463,3 +463,77 @@ fn check_arguments_refused() {
     let (_, stderr) = fails(&["check", "--strict", "cell.gds"]);
     assert!(stderr.contains("unknown argument '--strict'"), "{stderr}");
 }
+
+// Matched cells of the sweep
+
+fn mirror_cell() -> Cell {
+    let mirror = sweep::mirrors()
+        .into_iter()
+        .find(|m| m.name() == "mirror_nfet_w420_l150_f2_1to2_cc")
+        .unwrap();
+    mirror.cell()
+}
+
+/// Removes the poly of the dummies at one end of a row: those on the
+/// source net whose centre lies on that side of the cell's centre
+fn without_dummy(mut cell: Cell, left: bool) -> Cell {
+    let middle = cell.bbox().unwrap().center_x();
+    let before = cell.shapes.len();
+    cell.shapes.retain(|s| {
+        !(s.layer == Layer::Poly && s.net.as_deref() == Some("s") && (s.rect.center_x() < middle) == left)
+    });
+    assert!(cell.shapes.len() < before, "no dummy poly found");
+    cell
+}
+
+#[test]
+fn mirror_passes_as_drawn() {
+    assert_eq!(check(&read_back(&mirror_cell(), "mirror"), false), Ok(()));
+}
+
+#[test]
+fn mirror_without_its_ring_fails() {
+    let mut cell = mirror_cell();
+    cell.shapes.retain(|s| s.layer != Layer::Tap);
+    // two dummies and three units of two fingers
+    assert_eq!(open_channels(check(&read_back(&cell, "mirror-unringed"), false)), 8);
+}
+
+#[test]
+fn mirror_with_one_side_of_its_ring_cut_fails() {
+    let mut cell = mirror_cell();
+    let (left, top) = left_side(&cell);
+    cell.shapes[left].rect.y1 = top - 5;
+    assert_eq!(open_channels(check(&read_back(&cell, "mirror-cut"), false)), 8);
+}
+
+#[test]
+fn mirror_without_either_end_dummy_fails() {
+    for (left, side) in [(true, "left"), (false, "right")] {
+        let cell = without_dummy(mirror_cell(), left);
+        let failures = check(&read_back(&cell, &format!("mirror-{side}")), false).unwrap_err();
+        assert_eq!(failures.len(), 1, "{failures:?}");
+        assert!(failures[0].contains(&format!("no dummy at its {side} end")), "{failures:?}");
+    }
+}
+
+#[test]
+fn pfet_without_its_n_tap_ring_fails_inside_its_p_tap_ring() {
+    // the outer p-tap ring is closed, but the body of a pfet is its n-well,
+    // which only the inner n-tap ring ties
+    let mirror = sweep::mirrors()
+        .into_iter()
+        .find(|m| m.name() == "mirror_pfet_w420_l150_f2_1to2_cc")
+        .unwrap();
+    let mut cell = mirror.cell();
+    assert_eq!(check(&read_back(&cell, "pfet-mirror"), false), Ok(()));
+    let ntap: Vec<Rect> = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Nsdm)
+        .map(|s| s.rect)
+        .collect();
+    cell.shapes
+        .retain(|s| !(s.layer == Layer::Tap && ntap.iter().any(|n| n.contains(&s.rect))));
+    assert_eq!(open_channels(check(&read_back(&cell, "pfet-unringed"), false)), 8);
+}
