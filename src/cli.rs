@@ -1,13 +1,17 @@
 //! Command line: build the sweep's views, list the sweep, draw one
-//! transistor, or check the layout of written cells.
+//! transistor, mirror, pair or array, or check the layout of written cells.
 
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
-use crate::cell::MosKind;
+use crate::cell::{Cell, MosKind};
 use crate::emit::write_views;
 use crate::connect::read_gds;
 use crate::geom::parse_um;
 use crate::inspect;
+use crate::prims::array::{ArrayDevice, DeviceArray};
+use crate::prims::diff_pair::{DiffPair, PairStyle};
+use crate::prims::mirror::{Mirror, Order};
 use crate::prims::mos::Mos;
 use crate::sweep;
 use crate::tech::Kit;
@@ -15,6 +19,11 @@ use crate::tech::Kit;
 pub const USAGE: &str = "usage: stitchcells build [--out DIR] [--kit sky130]
        stitchcells sweep [--kit sky130]
        stitchcells mos --kind nfet|pfet --w UM --l UM --fingers N [--tie body|none] [--out DIR] [--kit sky130]
+       stitchcells mirror --kind nfet|pfet --w UM --l UM --fingers N --ratio A:B[:C...] --order cc|id
+                          [--dummies N] [--out DIR] [--kit sky130]
+       stitchcells pair --kind nfet|pfet --w UM --l UM --fingers N --style id|cc [--dummies N] [--out DIR] [--kit sky130]
+       stitchcells array --kind nfet|pfet --w UM --l UM --fingers N --rows ROW[,ROW...]
+                         [--nets A=DRAIN/GATE[,...]] [--dummies N] [--out DIR] [--kit sky130]
        stitchcells check [--alone] CELL.gds [CELL.gds ...]
        stitchcells check --sweep DIR";
 
@@ -111,35 +120,153 @@ fn draw(args: &[String]) -> Result<String, String> {
                 .map(|c| format!("{:<28} {:>9.3} um2  {}\n", c.name, c.area_um2(), c.ports.join(" ")))
                 .collect())
         }
-        "mos" => {
-            let options =
-                Options::parse(rest, &["kind", "w", "l", "fingers", "tie", "out", "kit"])?;
-            let kind = match options.require("kind")? {
-                "nfet" => MosKind::Nfet,
-                "pfet" => MosKind::Pfet,
-                other => return Err(format!("--kind '{other}' is neither nfet nor pfet")),
-            };
-            let w = parse_um(options.require("w")?).map_err(|e| format!("--w {e}"))?;
-            let l = parse_um(options.require("l")?).map_err(|e| format!("--l {e}"))?;
-            let fingers_text = options.require("fingers")?;
-            let fingers: u32 = fingers_text
-                .parse()
-                .map_err(|_| format!("--fingers '{fingers_text}' is not a whole number"))?;
-            let mut mos = Mos::new(kind, w, l, fingers).map_err(|e| e.to_string())?;
-            match options.get("tie").unwrap_or("body") {
-                "body" => {}
-                "none" => mos = mos.without_body_tie(),
-                other => return Err(format!("--tie '{other}' is neither body nor none")),
-            }
-            let cell = mos.cell();
-            let mut placed = cell.clone();
-            placed.normalize();
-            write_views(&placed, &options.out()).map_err(|e| e.to_string())?;
-            Ok(format!("{:<28} {:>9.3} um2\n", cell.name, cell.area_um2()))
-        }
+        "mos" => draw_mos(rest),
+        "mirror" => draw_mirror(rest),
+        "pair" => draw_pair(rest),
+        "array" => draw_array(rest),
         "help" | "--help" | "-h" => Ok(format!("{USAGE}\n")),
         other => Err(format!("unknown command '{other}'")),
     }
+}
+
+/// Writes the cell's views under `--out` and returns its line of the report
+fn written(cell: &Cell, options: &Options) -> Result<String, String> {
+    write_views(cell, &options.out()).map_err(|e| e.to_string())?;
+    Ok(format!("{:<28} {:>9.3} um2\n", cell.name, cell.area_um2()))
+}
+
+fn whole(key: &str, text: &str) -> Result<u32, String> {
+    text.parse()
+        .map_err(|_| format!("--{key} '{text}' is not a whole number"))
+}
+
+/// The transistor of `--kind`, `--w`, `--l` and `--fingers`
+fn unit(options: &Options) -> Result<Mos, String> {
+    let kind = match options.require("kind")? {
+        "nfet" => MosKind::Nfet,
+        "pfet" => MosKind::Pfet,
+        other => return Err(format!("--kind '{other}' is neither nfet nor pfet")),
+    };
+    let w = parse_um(options.require("w")?).map_err(|e| format!("--w {e}"))?;
+    let l = parse_um(options.require("l")?).map_err(|e| format!("--l {e}"))?;
+    let fingers = whole("fingers", options.require("fingers")?)?;
+    Mos::new(kind, w, l, fingers).map_err(|e| e.to_string())
+}
+
+fn dummies(options: &Options) -> Result<u32, String> {
+    options.get("dummies").map_or(Ok(1), |text| whole("dummies", text))
+}
+
+/// Units of the diode and of each output, as in 1:2:4
+fn parse_ratio(text: &str) -> Result<Vec<u32>, String> {
+    let garbled = || format!("--ratio '{text}' is not a ratio of whole numbers such as 1:2 or 1:2:4");
+    let parts: Vec<&str> = text.split(':').collect();
+    if parts.len() < 2 {
+        return Err(garbled());
+    }
+    parts
+        .iter()
+        .map(|part| {
+            if part.is_empty() || !part.chars().all(|c| c.is_ascii_digit()) {
+                return Err(garbled());
+            }
+            part.parse().map_err(|_| garbled())
+        })
+        .collect()
+}
+
+/// Devices named by `--nets A=DRAIN/GATE,...`
+fn parse_nets(text: &str) -> Result<Vec<ArrayDevice>, String> {
+    text.split(',')
+        .map(|entry| {
+            let garbled = || format!("--nets entry '{entry}' is not LETTER=DRAIN/GATE");
+            let (letter, nets) = entry.split_once('=').ok_or_else(garbled)?;
+            let (drain, gate) = nets.split_once('/').ok_or_else(garbled)?;
+            let mut letters = letter.chars();
+            let letter = match (letters.next(), letters.next()) {
+                (Some(c), None) => c,
+                _ => return Err(garbled()),
+            };
+            let plain = |net: &str| !net.is_empty() && !net.contains(|c: char| c == '=' || c == '/' || c.is_whitespace());
+            if !plain(drain) || !plain(gate) {
+                return Err(garbled());
+            }
+            Ok(ArrayDevice::new(letter, drain, gate))
+        })
+        .collect()
+}
+
+fn draw_mos(args: &[String]) -> Result<String, String> {
+    let options = Options::parse(args, &["kind", "w", "l", "fingers", "tie", "out", "kit"])?;
+    let mut mos = unit(&options)?;
+    match options.get("tie").unwrap_or("body") {
+        "body" => {}
+        "none" => mos = mos.without_body_tie(),
+        other => return Err(format!("--tie '{other}' is neither body nor none")),
+    }
+    let mut cell = mos.cell();
+    cell.normalize();
+    written(&cell, &options)
+}
+
+fn draw_mirror(args: &[String]) -> Result<String, String> {
+    let options = Options::parse(
+        args,
+        &["kind", "w", "l", "fingers", "ratio", "order", "dummies", "out", "kit"],
+    )?;
+    let unit = unit(&options)?;
+    let ratio = parse_ratio(options.require("ratio")?)?;
+    let order = match options.require("order")? {
+        "cc" => Order::CommonCentroid,
+        "id" => Order::Interdigitated,
+        other => return Err(format!("--order '{other}' is neither cc nor id")),
+    };
+    let mirror = Mirror::new(unit, &ratio, dummies(&options)?, order).map_err(|e| e.to_string())?;
+    written(&mirror.cell(), &options)
+}
+
+fn draw_pair(args: &[String]) -> Result<String, String> {
+    let options = Options::parse(args, &["kind", "w", "l", "fingers", "style", "dummies", "out", "kit"])?;
+    let unit = unit(&options)?;
+    let style = match options.require("style")? {
+        "id" => PairStyle::Interdigitated,
+        "cc" => PairStyle::CommonCentroid,
+        other => return Err(format!("--style '{other}' is neither id nor cc")),
+    };
+    let pair = DiffPair::new(unit, style, dummies(&options)?).map_err(|e| e.to_string())?;
+    written(&pair.cell(), &options)
+}
+
+fn draw_array(args: &[String]) -> Result<String, String> {
+    let options = Options::parse(
+        args,
+        &["kind", "w", "l", "fingers", "rows", "nets", "dummies", "out", "kit"],
+    )?;
+    let unit = unit(&options)?;
+    let rows_text = options.require("rows")?;
+    let rows: Vec<&str> = rows_text.split(',').collect();
+    if rows.iter().any(|row| row.is_empty()) {
+        return Err(format!("--rows '{rows_text}' holds an empty row"));
+    }
+
+    // one device per letter, with drain dx and gate gx
+    let mut devices = match options.get("nets") {
+        Some(text) => parse_nets(text)?,
+        None => rows
+            .iter()
+            .flat_map(|row| row.chars())
+            .collect::<BTreeSet<char>>()
+            .into_iter()
+            .map(|c| {
+                let lower = c.to_ascii_lowercase();
+                ArrayDevice::new(c, &format!("d{lower}"), &format!("g{lower}"))
+            })
+            .collect(),
+    };
+    devices.sort_by_key(|device| device.letter);
+
+    let array = DeviceArray::new(unit, &rows, devices, dummies(&options)?).map_err(|e| e.to_string())?;
+    written(&array.cell(), &options)
 }
 
 /// One cell's lines: "CELL: pass", or each of its failures

@@ -3,7 +3,8 @@ use std::path::PathBuf;
 use std::process::{Command, Output};
 
 use gds21::{GdsElement, GdsLibrary};
-use stitchcells::sweep;
+use stitchcells::emit::spice;
+use stitchcells::{sweep, ArrayDevice, Cell, DeviceArray, DiffPair, Mirror, Mos, MosKind, Order, PairStyle};
 
 const TAP: (i16, i16) = (65, 44);
 
@@ -146,5 +147,195 @@ fn mos_tie_option_draws_or_drops_the_tap() {
         assert!(tied.contains(&TAP), "{kind} with --tie body has no tap");
         assert!(!untied.contains(&TAP), "{kind} with --tie none has a tap");
         assert!(untied.contains(&(65, 20)), "{kind} with --tie none has no diffusion");
+    }
+}
+
+/// The least unit of the sweep's matched cells: W 0.42 um, L 0.15 um, two fingers
+const UNIT: [&str; 8] = ["--kind", "nfet", "--w", "0.42", "--l", "0.15", "--fingers", "2"];
+
+fn least_unit(kind: MosKind) -> Mos {
+    Mos::new(kind, 420, 150, 2).unwrap()
+}
+
+/// Runs a drawing command into a fresh folder and returns the folder and stdout
+fn drawn(name: &str, args: &[&str]) -> (Scratch, String) {
+    let out = Scratch::new(name);
+    let output = run(&[args, &["--out", out.0.to_str().unwrap()]].concat());
+    assert!(output.status.success(), "{args:?}: {}", String::from_utf8_lossy(&output.stderr));
+    (out, String::from_utf8_lossy(&output.stdout).into_owned())
+}
+
+/// The cell must be the one written, under its library name, with its SPICE
+/// view and the report line that `mos` prints
+fn assert_written(out: &Scratch, stdout: &str, cell: &Cell) {
+    assert_eq!(out.only_cell(), cell.name);
+    assert_eq!(stdout, format!("{:<28} {:>9.3} um2\n", cell.name, cell.area_um2()));
+    let path = out.0.join("spice").join(format!("{}.spice", cell.name));
+    assert_eq!(fs::read_to_string(path).unwrap(), spice::to_string(cell));
+}
+
+fn with_unit<'a>(command: &'a str, rest: &[&'a str]) -> Vec<&'a str> {
+    [&[command][..], &UNIT[..], rest].concat()
+}
+
+#[test]
+fn usage_names_the_matched_commands() {
+    let output = run(&["help"]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    for command in ["mirror", "pair", "array"] {
+        assert!(text.contains(&format!("stitchcells {command} --kind")), "{text}");
+    }
+}
+
+#[test]
+fn mirror_writes_its_views() {
+    let (out, stdout) = drawn("mirror-cc", &with_unit("mirror", &["--ratio", "1:2", "--order", "cc"]));
+    let mirror = Mirror::new(least_unit(MosKind::Nfet), &[1, 2], 1, Order::CommonCentroid).unwrap();
+    assert_eq!(mirror.name(), "mirror_nfet_w420_l150_f2_1to2_cc");
+    assert_written(&out, &stdout, &mirror.cell());
+
+    let args = ["mirror", "--kind", "pfet", "--w", "1", "--l", "0.5", "--fingers", "4"];
+    let rest = ["--ratio", "1:2:4", "--order", "id", "--dummies", "2"];
+    let (out, stdout) = drawn("mirror-id", &[&args[..], &rest[..]].concat());
+    let unit = Mos::new(MosKind::Pfet, 1000, 500, 4).unwrap();
+    let mirror = Mirror::new(unit, &[1, 2, 4], 2, Order::Interdigitated).unwrap();
+    assert_written(&out, &stdout, &mirror.cell());
+
+    // one dummy is the default, and the name carries no count for it
+    let (out, stdout) = drawn(
+        "mirror-d1",
+        &with_unit("mirror", &["--ratio", "1:2", "--order", "cc", "--dummies", "1"]),
+    );
+    let mirror = Mirror::new(least_unit(MosKind::Nfet), &[1, 2], 1, Order::CommonCentroid).unwrap();
+    assert_written(&out, &stdout, &mirror.cell());
+}
+
+#[test]
+fn pair_writes_its_views() {
+    let (out, stdout) = drawn("pair-id", &with_unit("pair", &["--style", "id"]));
+    let pair = DiffPair::new(least_unit(MosKind::Nfet), PairStyle::Interdigitated, 1).unwrap();
+    assert_eq!(pair.name(), "pair_nfet_w420_l150_f2_id");
+    assert_written(&out, &stdout, &pair.cell());
+
+    let args = ["pair", "--kind", "pfet", "--w", "0.42", "--l", "0.15", "--fingers", "4"];
+    let (out, stdout) = drawn("pair-cc", &[&args[..], &["--style", "cc", "--dummies", "3"]].concat());
+    let unit = Mos::new(MosKind::Pfet, 420, 150, 4).unwrap();
+    let pair = DiffPair::new(unit, PairStyle::CommonCentroid, 3).unwrap();
+    assert_written(&out, &stdout, &pair.cell());
+}
+
+#[test]
+fn array_writes_its_views() {
+    // the sweep's four-device array, nets named after the letters
+    let (out, stdout) = drawn("array-own", &with_unit("array", &["--rows", "ABCD,DCBA"]));
+    let array = &sweep::arrays()[0];
+    assert_eq!(array.name, "array_nfet_w420_l150_f2_ABCD_DCBA");
+    assert_written(&out, &stdout, &array.cell());
+
+    // nets given out of letter order still give the ports in letter order
+    let (out, stdout) = drawn(
+        "array-nets",
+        &with_unit("array", &["--rows", "AB,BA", "--nets", "B=in/in,A=out/in"]),
+    );
+    let devices = vec![ArrayDevice::new('A', "out", "in"), ArrayDevice::new('B', "in", "in")];
+    let array = DeviceArray::new(least_unit(MosKind::Nfet), &["AB", "BA"], devices, 1).unwrap();
+    assert_written(&out, &stdout, &array.cell());
+}
+
+#[test]
+fn matched_values_refused_by_the_library() {
+    let args = ["mirror", "--kind", "nfet", "--w", "0.42", "--l", "0.15", "--fingers", "3"];
+    let stderr = refused(&[&args[..], &["--ratio", "1:2", "--order", "cc"]].concat());
+    assert!(stderr.contains("fingers: a mirror unit of 3 fingers"), "{stderr}");
+
+    let args = ["pair", "--kind", "nfet", "--w", "0.42", "--l", "0.15", "--fingers", "3"];
+    let stderr = refused(&[&args[..], &["--style", "id"]].concat());
+    assert!(stderr.contains("fingers: a pair unit of 3 fingers"), "{stderr}");
+
+    let stderr = refused(&with_unit("array", &["--rows", "AB", "--nets", "A=da/ga"]));
+    assert!(stderr.contains("rows: letter 'B' in row 'AB' names no device"), "{stderr}");
+    let stderr = refused(&with_unit("array", &["--rows", "A", "--nets", "A=da/ga,B=db/gb"]));
+    assert!(stderr.contains("devices: device 'B' is placed in no row"), "{stderr}");
+
+    let stderr = refused(&with_unit("mirror", &["--ratio", "1:0", "--order", "cc"]));
+    assert!(stderr.contains("ratio: "), "{stderr}");
+    let stderr = refused(&with_unit("mirror", &["--ratio", "1:1:1", "--order", "cc"]));
+    assert!(stderr.contains("ratio: no common-centroid row"), "{stderr}");
+
+    for command in [
+        with_unit("mirror", &["--ratio", "1:2", "--order", "id", "--dummies", "0"]),
+        with_unit("pair", &["--style", "cc", "--dummies", "0"]),
+        with_unit("array", &["--rows", "AB", "--dummies", "0"]),
+    ] {
+        let stderr = refused(&command);
+        assert!(stderr.contains("dummies: 0"), "{stderr}");
+    }
+
+    let stderr = refused(&with_unit("pair", &["--style", "id", "--kit", "nokit"]));
+    assert!(stderr.contains("nokit"), "{stderr}");
+}
+
+#[test]
+fn garbled_options_refused() {
+    for ratio in ["1:x", "1", ":2", "1:", "1::2", "", "1:-2"] {
+        let stderr = refused(&with_unit("mirror", &["--ratio", ratio, "--order", "cc"]));
+        assert!(stderr.contains(&format!("--ratio '{ratio}' is not a ratio")), "{stderr}");
+    }
+
+    let stderr = refused(&with_unit("mirror", &["--ratio", "1:2", "--order", "ic"]));
+    assert!(stderr.contains("--order 'ic' is neither cc nor id"), "{stderr}");
+    let stderr = refused(&with_unit("pair", &["--style", "abba"]));
+    assert!(stderr.contains("--style 'abba' is neither id nor cc"), "{stderr}");
+
+    for rows in ["AB,,BA", ",AB", "AB,", ""] {
+        let stderr = refused(&with_unit("array", &["--rows", rows]));
+        assert!(stderr.contains(&format!("--rows '{rows}' holds an empty row")), "{stderr}");
+    }
+
+    for entry in ["A:da/ga", "A=da", "A=da-ga", "AB=da/ga", "=da/ga", "A=/ga", "A=da/", "A=da/ga/x", "A=d a/ga"] {
+        let nets = format!("{entry},B=db/gb");
+        let stderr = refused(&with_unit("array", &["--rows", "AB", "--nets", &nets]));
+        assert!(stderr.contains(&format!("--nets entry '{entry}' is not LETTER=DRAIN/GATE")), "{stderr}");
+    }
+
+    let stderr = refused(&with_unit("pair", &["--style", "id", "--dummies", "one"]));
+    assert!(stderr.contains("--dummies 'one' is not a whole number"), "{stderr}");
+}
+
+#[test]
+fn matched_options_missing_twice_or_unknown() {
+    let stderr = refused(&with_unit("mirror", &["--ratio", "1:2"]));
+    assert!(stderr.contains("--order is missing"), "{stderr}");
+    let stderr = refused(&with_unit("mirror", &["--order", "cc"]));
+    assert!(stderr.contains("--ratio is missing"), "{stderr}");
+    let stderr = refused(&with_unit("pair", &[]));
+    assert!(stderr.contains("--style is missing"), "{stderr}");
+    let stderr = refused(&with_unit("array", &[]));
+    assert!(stderr.contains("--rows is missing"), "{stderr}");
+
+    let stderr = refused(&with_unit("mirror", &["--ratio", "1:2", "--order", "cc", "--order", "id"]));
+    assert!(stderr.contains("--order is given twice"), "{stderr}");
+    let stderr = refused(&with_unit("array", &["--rows", "A", "--dummies", "1", "--dummies", "1"]));
+    assert!(stderr.contains("--dummies is given twice"), "{stderr}");
+
+    let stderr = refused(&with_unit("pair", &["--style", "id", "--ratio", "1:2"]));
+    assert!(stderr.contains("unknown argument '--ratio'"), "{stderr}");
+    let stderr = refused(&with_unit("mirror", &["--ratio", "1:2", "--order", "cc", "--tie", "none"]));
+    assert!(stderr.contains("unknown argument '--tie'"), "{stderr}");
+}
+
+#[test]
+fn matched_cells_drawn_twice_write_the_same_gds() {
+    for (name, args) in [
+        ("mirror", with_unit("mirror", &["--ratio", "1:2:4", "--order", "cc"])),
+        ("pair", with_unit("pair", &["--style", "cc"])),
+        ("array", with_unit("array", &["--rows", "ABC,CBA", "--nets", "A=x/y,B=y/y,C=z/y"])),
+    ] {
+        let (first, _) = drawn(&format!("{name}-first"), &args);
+        let (second, _) = drawn(&format!("{name}-second"), &args);
+        let cell = first.only_cell();
+        assert_eq!(cell, second.only_cell());
+        let gds = |out: &Scratch| fs::read(out.0.join("gds").join(format!("{cell}.gds"))).unwrap();
+        assert_eq!(gds(&first), gds(&second), "{cell}");
     }
 }
