@@ -1,8 +1,8 @@
 # stitchcells
 
-stitchcells is a Rust library of SKY130 layout primitives and the current-controlled current differencing transconductance amplifier (CCCDTA) that we build from them. The primitives are a transistor with fingers and a guard ring, and mirrors, differential pairs and device arrays will follow. Each cell is one typed Rust description, and that description writes the cell's SPICE subcircuit, GDS and LEF, so the three views always describe the same devices.
+stitchcells is a Rust library of SKY130 layout primitives and the current-controlled current differencing transconductance amplifier (CCCDTA) that we build from them. The primitives are a transistor with fingers, a guard ring, and the matched cells built from one unit transistor: current mirrors, differential pairs and device arrays. Each cell is one typed Rust description, and that description writes the cell's SPICE subcircuit, GDS and LEF, so the three views always describe the same devices.
 
-A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um, drawn with its body ties, and nfet_w420_l150_f8_notie is the same transistor without them. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit. In the primitive sweep, a name ending in `_bare` is the transistor drawn alone with its ties, and one ending in `_ring` is the transistor inside the guard ring of its kind.
+A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um, drawn with its body ties, and nfet_w420_l150_f8_notie is the same transistor without them. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit. In the primitive sweep, a name ending in `_bare` is the transistor drawn alone with its ties, and one ending in `_ring` is the transistor inside the guard ring of its kind. A matched cell starts with its kind of cell and its unit, and ends with its arrangement. For example, mirror_nfet_w420_l150_f2_1to2_cc is a mirror whose diode is 1 unit and whose output is 2 units of the two-finger transistor nfet_w420_l150_f2, placed in common-centroid order (`id` is interdigitated). Likewise pair_nfet_w420_l150_f2_id is an interdigitated differential pair whose halves are one unit each, and array_nfet_w420_l150_f2_ABCD_DCBA is a device array of the rows ABCD and DCBA, one device per letter. Every matched cell has one dummy at each end of a strip, and a name ending in `_d2` has two.
 
 | view | file |
 | --- | --- |
@@ -19,8 +19,11 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `make signoff` | the main job: builds every view, then runs `signoff run` once on `signoff/prims.toml` and once on `signoff/cccdta.toml` |
 | `make test` | builds every view, then runs `cargo test` and the Python tests, with no sign-off |
 | `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |
+| `stitchcells mirror --kind nfet --w 0.42 --l 0.15 --fingers 2 --ratio 1:2 --order cc` | writes the three views of one mirror under `build/` (or `--out DIR`) and prints its name and area, where the unit needs an even finger count and `--dummies N` sets the dummies at each strip end (1 by default) |
+| `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
+| `stitchcells array --kind nfet --w 0.42 --l 0.15 --fingers 2 --rows ABCD,DCBA` | the same for a device array, where device A has the drain `da` and the gate `ga` unless `--nets A=out/in,B=in/in` names its nets |
 
-Both commands first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
+Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
 The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`.
 
