@@ -137,11 +137,17 @@ Design review of the plan
      - The L patch uses the smallest 5 nm step above 1% (10 nm at
        L = 0.5 um). The poly patch cuts a gap that is drawn at its minimum,
        and its test confirms that the patched GDS differs from the clean one.
-     - Not built yet. "Primitives II: matched mirror, differential pair and
-       device array, with the geometry test and the layout check" brings the
-       poly-spacing fault with its GDS difference test and the mirror L step
-       on the primitives. "CCCDTA layout from primitives: DRC, LVS,
-       extraction and re-simulation" brings the mirror-L fault on the block.
+     - On the primitives: the ``[[fault]]`` entries of
+       ``signoff/prims.toml`` in ``signoff run signoff/prims.toml`` on the
+       commit of "Primitives II: matched mirror, differential pair and device
+       array, with the geometry test and the layout check", where the poly
+       spacing cut to 0.205 um failed ``drc`` and the second device's gates
+       drawn at 0.155 um against 0.15 um failed ``lvs``. The test
+       ``test_poly_spacing_cut_moves_the_pairs_and_arrays`` builds the
+       patched copy and finds the GDS of all six pairs and arrays changed,
+       and of no other cell. The mirror-L fault on the block comes with
+       "CCCDTA layout from primitives: DRC, LVS, extraction and
+       re-simulation".
    * - D10
      - tt -40 C with IB2 taken from an NMOS mirror, as the bias block will
        supply it. The tail sits at 0.10 V to 0.20 V, where a real mirror
@@ -263,6 +269,17 @@ L 0.15 to 4 um, 1 to 16 fingers, body tie on, no ring) and ran them through
        DRC and LVS of all 200 cells each, and a draw of 100 ringed ones
        passed all 100, as a score outside CI. The tie
        logic is held by ``tests/ties.rs``.
+   * - P1
+     - The layout check counted any closed band of tap as a channel's ring.
+       A pfet mirror with its n-tap ring removed passed, because the outer
+       p-tap ring on ``vss`` still enclosed it, though that ring does not
+       tie the pfet's n-well.
+     - medium
+     - A channel under n implant must be enclosed by tap under p implant,
+       and one under p implant by tap under n implant.
+     - ``pfet_without_its_n_tap_ring_fails_inside_its_p_tap_ring`` in
+       ``tests/check.rs``, which fails eight channels of
+       ``mirror_pfet_w420_l150_f2_1to2_cc`` once its n-tap is removed.
    * - M2
      - ``signoff`` fails LVS of ``ring_ptap_2000x2000`` and
        ``ring_ntap_2000x2000`` with "the schematic holds no device", so the

@@ -94,6 +94,134 @@ no ring is signed off alone. Our test ``ring_alone_is_one_net`` reads back a p-t
 around a 2 um box and around the smallest box, and requires every conductor and cut to form one net,
 every cut to land on both of its layers, and the port's label to sit on that net's metal 1.
 
+Device array
+------------
+
+``DeviceArray::new(unit, rows, devices, dummies)`` places units of one transistor in rows, one
+letter per unit, and each letter is a device with its own drain and gate. Every device shares the
+source ``s``, and a guard ring of the body's kind is their body tie ``b`` (with the outer p-tap ring
+``vss`` around a pfet's n-well, as in the sweep). For example, the rows ``ABCD`` and ``DCBA`` hold
+four devices of two units each, and ``rows = ["ABBA"]`` with A as a diode and B on the same gate is
+a mirror.
+
+A unit's contact columns alternate source and drain, so a unit can be placed source first or drain
+first. Two neighbours share their column when it is one net, and a row is as few diffusion strips as
+that allows. Where no orientation lets a unit share its left column, a new strip starts 0.27 um
+away. Among the orientations with the fewest strips, the one with the fewest strip ends on a drain
+is chosen, because the dummy there sits on that drain. Units of an even finger count end in their
+source at both sides, so their rows are always one strip. Units of one finger share a source in
+pairs, and pairs join only where a drain is one device's (``ABBA`` is one strip, ``ABC`` two).
+
+Every strip gets ``dummies`` fingers at each end. A dummy's gate, both sides and columns are the net
+of the strip's end column, so it is shorted, and LVS drops it as it drops the same dummy in the
+SPICE view. Its gate is contacted below the strip beside the outer column, and local interconnect
+joins that contact to every column of the end. Only the column it shares with the first active
+finger is routed on metal.
+
+The routing keeps to straight straps and vias (``src/route.rs``):
+
+============ ============================================================================
+net          route
+============ ============================================================================
+``s``        metal 1 columns down to one metal 1 strap below the row
+gate         one poly contact level above the row for each gate net, each finger's poly
+             rising to the pad on its own level, and a metal 1 track along each level
+drain        a via1 on each drain column and a metal 2 stub up to a via2 on the drain's
+             metal 3 track, or to a via1 on its own gate's level for a diode
+============ ============================================================================
+
+The levels are 0.54 um apart, set by the poly pads of one level and the poly bar of the next
+(0.17 + 2 x 0.08 + 0.21 um, poly.2), so that gap is drawn at its minimum. The metal 3 tracks start
+just above the drain vias and run over the strip and the gate levels, which cost no height of their
+own. Two rows stand back to back, the first mirrored, around one source strap, with their dummy poly
+pads 0.21 um apart, and the two bands of nitride poly cut between them drawn as one (npc.2). The
+tracks of one net in different rows are joined by a vertical metal 2 strap beside the rows, one per
+net, alternately on the left and the right.
+
+``DeviceArray::new`` refuses an unknown or unused letter, a letter used twice, a device on ``s``,
+``b`` or ``vss``, and zero dummies. It also refuses an array whose diffusion would lie beyond the
+latch-up reach of the ring's contacts (14.915 um, LU.2 and LU.3), because the array draws no tap
+rows inside its ring. A single row of fingers up to about 28 um stays within reach of the ring's
+top and bottom, whatever its length.
+
+``common_centroid()`` is true when the rows are one strip each and of one length, the devices' mean
+unit positions agree, and every device has the same share of its units in each row. The geometry
+test holds every such sweep cell to it on the drawn GDS.
+
+Matched mirror
+~~~~~~~~~~~~~~
+
+``Mirror::new(unit, ratio, dummies, order)`` draws a diode ``in`` and one output ``out`` (or
+``out1``, ``out2`` and so on for a ratio of three or more) of ``ratio`` units each, on one gate, in
+one row. The unit must have an even finger count, so that every unit ends in its source and the row
+is one strip whatever the order.
+
+=================== ======================================================== ==========
+order               placement                                                1:2
+=================== ======================================================== ==========
+``Interdigitated``  spread evenly from the diode, the device furthest behind  ABB
+                    its share placed next
+``CommonCentroid``  a palindrome, which has every centroid at the row's       BAB
+                    centre
+=================== ======================================================== ==========
+
+A palindrome needs at most one device of an odd unit count. A ratio such as 1:1 therefore splits
+every unit into two halves of half its fingers. Halves of an odd finger count end in a drain, so
+that row starts and ends on a half of the diode, with halves of one device side by side in between,
+where they share their drain (1:1 is ``ABBA`` of one-finger halves, and its dummies sit on ``in``).
+Halves of an even finger count take any palindrome of the doubled counts. A ratio that leaves two
+odd counts even so (1:1:1 of a two-finger unit) is refused.
+
+Differential pair
+~~~~~~~~~~~~~~~~~
+
+``DiffPair::new(unit, style, dummies)`` draws two halves ``d1``, ``g1`` and ``d2``, ``g2`` of one
+unit each on the tail ``s``. Each half is placed as two parts of half the unit's fingers, so the
+unit needs an even finger count. ``Interdigitated`` is one row ``ABBA``, and ``CommonCentroid`` is
+two cross-coupled rows ``AB`` over ``BA``, which also cancels a gradient along the rows' height.
+The centroids of the two halves coincide in both styles.
+
+Layout check and geometry test
+------------------------------
+
+``stitchcells check`` reads a GDS back and finds its fingers, devices, dummies and rows, as the
+README describes. Every channel must lie inside a closed band of tap of its body's kind: p-tap
+around a channel under n implant, and n-tap around one under p implant. A pfet's outer p-tap ring
+therefore does not stand in for its n-tap ring. Every strip of a row that holds two devices or more
+must begin and end with a dummy. ``make check`` runs it on every sweep cell, and ``make test`` runs
+``make check`` first.
+
+The geometry test (``tests/geometry.rs``) writes the GDS of every matched sweep cell and reads it
+back through the same reader. In every cell whose pattern promises a common centroid, the centroid
+of each device's channels must lie within half a grid step (2.5 nm) of the first device's in x and
+in y, so that they round to one point of the 5 nm grid. In every matched cell, each strip must begin
+and end with a dummy. The interdigitated 1:2 mirror ``ABB`` is read back too, and its two centroids
+must be found apart.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project
+before ``make views``, and each must turn a passing item of ``signoff/prims.toml`` into a failing one.
+
+================================== ============================================ ==================
+patch                              bug                                          caught by
+================================== ============================================ ==================
+``guard_ring_removed.patch``       every array drawn without its guard ring      ``make check``
+``end_dummy_removed.patch``        every strip loses its right-end dummy, in    ``make check``
+                                   the layout and the netlist alike
+``poly_spacing_cut.patch``         the poly spacing of the rule table cut to    ``drc``
+                                   0.205 um, which moves the two gaps drawn
+                                   at 0.21 um
+``mirror_l_step.patch``            the second device's gates drawn 5 nm longer  ``lvs``
+                                   than the netlist's 0.15 um
+================================== ============================================ ==================
+
+LVS cannot see the missing dummy, because a shorted dummy is dropped from both sides. The poly
+patch moves every pair and array and no other cell, which ``python/tests/test_faults.py`` confirms
+by building a patched copy and comparing the GDS boundaries with a clean build. The L patch is the
+smallest grid step above LVS's 1% tolerance, as the design review asks (D9).
+
 Primitive sweep
 ---------------
 

@@ -117,16 +117,23 @@ impl Mirror {
     }
 
     /// Unit and row of the array that draws the mirror. A common centroid
-    /// with more than one odd count splits each unit into two halves, and
-    /// starts and ends the row on a half of the diode, with halves of one
-    /// device side by side in between, so halves of an odd finger count
-    /// still share their columns.
+    /// with more than one odd count splits each unit into two halves. Halves
+    /// of an odd finger count end in a drain, so the row then starts and
+    /// ends on a half of the diode, with halves of one device side by side
+    /// in between, where they share their drain.
     fn pattern(&self) -> Result<(Mos, Vec<usize>), ParamError> {
         match self.order {
             Order::Interdigitated => Ok((self.unit, interleave(&self.ratio))),
             Order::CommonCentroid => {
                 if let Some(order) = palindrome(&self.ratio) {
                     return Ok((self.unit, order));
+                }
+                let half = Mos::new(self.unit.kind, self.unit.w, self.unit.l, self.unit.fingers / 2)?;
+                if half.fingers % 2 == 0 {
+                    // halves that end in their source may stand in any order
+                    let doubled: Vec<u32> = self.ratio.iter().map(|c| 2 * c).collect();
+                    let order = palindrome(&doubled).expect("every count is even");
+                    return Ok((half, order));
                 }
                 let mut tokens = self.ratio.clone();
                 tokens[0] -= 1;
@@ -139,7 +146,6 @@ impl Mirror {
                     order.extend([d, d]);
                 }
                 order.push(0);
-                let half = Mos::new(self.unit.kind, self.unit.w, self.unit.l, self.unit.fingers / 2)?;
                 Ok((half, order))
             }
         }
@@ -187,5 +193,21 @@ mod tests {
         assert_eq!(text(&palindrome(&[1, 4]).unwrap()), "BBABB");
         assert_eq!(text(&palindrome(&[2, 2]).unwrap()), "ABBA");
         assert_eq!(palindrome(&[1, 1]), None);
+    }
+
+    fn row(fingers: u32, ratio: &[u32]) -> Result<(u32, String), ParamError> {
+        let unit = Mos::new(crate::cell::MosKind::Nfet, 420, 150, fingers).unwrap();
+        let mirror = Mirror::new(unit, ratio, 1, Order::CommonCentroid)?;
+        let (part, order) = mirror.pattern()?;
+        Ok((part.fingers, text(&order)))
+    }
+
+    #[test]
+    fn odd_counts_split_the_unit_into_halves() {
+        assert_eq!(row(2, &[1, 2]).unwrap(), (2, "BAB".into()));
+        assert_eq!(row(2, &[1, 1]).unwrap(), (1, "ABBA".into()));
+        assert_eq!(row(2, &[1, 3]).unwrap(), (1, "ABBBBBBA".into()));
+        assert_eq!(row(4, &[1, 1, 1]).unwrap(), (2, "ABCCBA".into()));
+        assert_eq!(row(2, &[1, 1, 1]).unwrap_err().param, "ratio");
     }
 }

@@ -17,7 +17,8 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | command | does |
 | --- | --- |
 | `make signoff` | the main job: builds every view, then runs `signoff run` once on `signoff/prims.toml` and once on `signoff/cccdta.toml` |
-| `make test` | builds every view, then runs `cargo test` and the Python tests, with no sign-off |
+| `make test` | builds every view, then runs `make check`, `cargo test` and the Python tests, with no sign-off |
+| `make check` | the layout check of every sweep cell as `make views` wrote it |
 | `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |
 | `stitchcells mirror --kind nfet --w 0.42 --l 0.15 --fingers 2 --ratio 1:2 --order cc` | writes the three views of one mirror under `build/` (or `--out DIR`) and prints its name and area, where the unit needs an even finger count and `--dummies N` sets the dummies at each strip end (1 by default) |
 | `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
@@ -25,11 +26,11 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
-The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`.
+The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it with cargo into `build/fault-target`, and requires the GDS of every pair and array, and of no other cell, to differ from a clean build's.
 
 ## Layout check
 
-`stitchcells check CELL.gds ...` reads each flat GDS back and finds its transistors. A finger is a poly gate that crosses a diffusion strip from below to above, and the diffusion on each side of it takes the net of the licons drawn there. The fingers of one gate net between the same two diffusion nets form a device, which is named after the labels of its nets (for example g/d/s), and a finger whose gate and both sides are one net is a dummy. A cell passes when every channel lies inside a closed band of tap, and when every strip of a row that holds two devices or more begins and ends with a dummy. A cell with no transistor fails, as does a diffusion region that holds licons of two nets.
+`stitchcells check CELL.gds ...` reads each flat GDS back and finds its transistors. A finger is a poly gate that crosses a diffusion strip from below to above, and the diffusion on each side of it takes the net of the licons drawn there. The fingers of one gate net between the same two diffusion nets form a device, which is named after the labels of its nets (for example g/d/s), and a finger whose gate and both sides are one net is a dummy. A cell passes when every channel lies inside a closed band of tap of its body's kind (p-tap around an nfet, n-tap around a pfet), and when every strip of a row that holds two devices or more begins and ends with a dummy. A cell with no transistor fails, as does a diffusion region that holds licons of two nets.
 
 `--alone` drops the ring rule for a transistor drawn alone with its own ties, which a block will enclose later. `stitchcells check --sweep build/gds` checks the written GDS of every sweep cell, with `--alone` for exactly the `_bare` cells. The command prints `CELL: pass` or each failure of the cell, and it exits with status 1 when any cell fails or a file is missing or cannot be read.
 
