@@ -102,7 +102,9 @@ letter per unit, and each letter is a device with its own drain and gate. Every 
 source ``s``, and a guard ring of the body's kind is their body tie ``b`` (with the outer p-tap ring
 ``vss`` around a pfet's n-well, as in the sweep). For example, the rows ``ABCD`` and ``DCBA`` hold
 four devices of two units each, and ``rows = ["ABBA"]`` with A as a diode and B on the same gate is
-a mirror.
+a mirror. The cell is named after the unit and the rows (``array_nfet_w420_l150_f2_ABCD_DCBA``).
+Devices on other nets than ``da``, ``ga``, ``db`` and so on add ``_n`` and a hash of every device's
+nets, so that two arrays of one pattern never share a name.
 
 A unit's contact columns alternate source and drain, so a unit can be placed source first or drain
 first. Two neighbours share their column when it is one net, and a row is as few diffusion strips as

@@ -142,10 +142,11 @@ impl DeviceArray {
         }
         let unit = unit.without_body_tie();
         let name = format!(
-            "array_{}_{}{}",
+            "array_{}_{}{}{}",
             unit.size_name(),
             rows.join("_"),
-            dummy_suffix(dummies)
+            dummy_suffix(dummies),
+            nets_suffix(&devices)
         );
         let array = DeviceArray {
             unit,
@@ -797,6 +798,28 @@ fn merge_npc(cell: &mut Cell) {
     }
 }
 
+/// Name suffix for devices whose nets are not the default `d` and `g` with
+/// the lower-case letter, so that two arrays of one pattern on other nets
+/// never share a cell name: a 32-bit FNV-1a hash of every device's nets
+fn nets_suffix(devices: &[ArrayDevice]) -> String {
+    let default = devices.iter().all(|d| {
+        let lower = d.letter.to_ascii_lowercase();
+        d.drain == format!("d{lower}") && d.gate == format!("g{lower}")
+    });
+    if default {
+        return String::new();
+    }
+    let mut hash: u32 = 0x811c_9dc5;
+    for device in devices {
+        let text = format!("{}={}/{};", device.letter, device.drain, device.gate);
+        for byte in text.bytes() {
+            hash ^= u32::from(byte);
+            hash = hash.wrapping_mul(0x0100_0193);
+        }
+    }
+    format!("_n{hash:08x}")
+}
+
 /// Name suffix for a dummy count other than one
 pub fn dummy_suffix(dummies: u32) -> String {
     if dummies == 1 {
@@ -818,7 +841,10 @@ mod tests {
     fn own(letters: &str) -> Vec<ArrayDevice> {
         letters
             .chars()
-            .map(|c| ArrayDevice::new(c, &format!("d{c}"), &format!("g{c}")))
+            .map(|c| {
+                let lower = c.to_ascii_lowercase();
+                ArrayDevice::new(c, &format!("d{lower}"), &format!("g{lower}"))
+            })
             .collect()
     }
 
@@ -860,6 +886,19 @@ mod tests {
         assert_eq!(devices.len(), 3 + 4 * 2);
         let dummies = devices.iter().filter(|d| d.drain == d.gate && d.gate == d.source).count();
         assert_eq!(dummies, 8);
+    }
+
+    #[test]
+    fn arrays_on_other_nets_take_other_names() {
+        let plain = DeviceArray::new(unit(2), &["ABBA"], own("AB"), 1).unwrap();
+        assert_eq!(plain.name, "array_nfet_w420_l150_f2_ABBA");
+        let diode = vec![ArrayDevice::new('A', "in", "in"), ArrayDevice::new('B', "out", "in")];
+        let swapped = vec![ArrayDevice::new('A', "out", "in"), ArrayDevice::new('B', "in", "in")];
+        let first = DeviceArray::new(unit(2), &["ABBA"], diode, 1).unwrap().name;
+        let second = DeviceArray::new(unit(2), &["ABBA"], swapped, 1).unwrap().name;
+        assert!(first.starts_with("array_nfet_w420_l150_f2_ABBA_n"), "{first}");
+        assert_ne!(first, second);
+        assert_ne!(first, plain.name);
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 stitchcells is a Rust library of SKY130 layout primitives and the current-controlled current differencing transconductance amplifier (CCCDTA) that we build from them. The primitives are a transistor with fingers, a guard ring, and the matched cells built from one unit transistor: current mirrors, differential pairs and device arrays. Each cell is one typed Rust description, and that description writes the cell's SPICE subcircuit, GDS and LEF, so the three views always describe the same devices.
 
-A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um, drawn with its body ties, and nfet_w420_l150_f8_notie is the same transistor without them. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit. In the primitive sweep, a name ending in `_bare` is the transistor drawn alone with its ties, and one ending in `_ring` is the transistor inside the guard ring of its kind. A matched cell starts with its kind of cell and its unit, and ends with its arrangement. For example, mirror_nfet_w420_l150_f2_1to2_cc is a mirror whose diode is 1 unit and whose output is 2 units of the two-finger transistor nfet_w420_l150_f2, placed in common-centroid order (`id` is interdigitated). Likewise pair_nfet_w420_l150_f2_id is an interdigitated differential pair whose halves are one unit each, and array_nfet_w420_l150_f2_ABCD_DCBA is a device array of the rows ABCD and DCBA, one device per letter. Every matched cell has one dummy at each end of a strip, and a name ending in `_d2` has two.
+A primitive is named after its parameters, with W and L in nanometres and the finger count last. For example, nfet_w420_l150_f8 is an nfet_01v8 with eight fingers of W = 0.42 um and L = 0.15 um, drawn with its body ties, and nfet_w420_l150_f8_notie is the same transistor without them. Its SPICE view contains one kit instance per finger and never uses `m=`, because ngspice can drop it on a subcircuit. In the primitive sweep, a name ending in `_bare` is the transistor drawn alone with its ties, and one ending in `_ring` is the transistor inside the guard ring of its kind. A matched cell starts with its kind of cell and its unit, and ends with its arrangement. For example, mirror_nfet_w420_l150_f2_1to2_cc is a mirror whose diode is 1 unit and whose output is 2 units of the two-finger transistor nfet_w420_l150_f2, placed in common-centroid order (`id` is interdigitated). Likewise pair_nfet_w420_l150_f2_id is an interdigitated differential pair whose halves are one unit each, and array_nfet_w420_l150_f2_ABCD_DCBA is a device array of the rows ABCD and DCBA, one device per letter, whose drains and gates are da, ga and so on (an array on other nets adds `_n` and a hash of its nets). Every matched cell has one dummy at each end of a strip, and a name ending in `_d2` has two.
 
 | view | file |
 | --- | --- |
