@@ -272,14 +272,47 @@ pfet_w5000_l150_f1_ring     d g s b vss      25.886
 pfet_w420_l2000_f1_ring     d g s b vss      18.182
 =========================== ================ ============
 
+The matched cells hold mirrors 1:1, 1:2 and 1:4 in both orders, two pfet mirrors, both pair styles
+of both kinds, and two two-row arrays, all of the least unit (W = 0.42 um, L = 0.15 um, two fingers,
+and one finger for the three-device pfet array, whose rows break into strips). Their areas are
+the ``CELL.area_um2`` figures of ``signoff run signoff/prims.toml`` on the commit that added the
+four planted faults of the primitives. The two-row cells spend much of their width on the metal 2
+straps beside the rows, one per net that has a track in both rows.
+
+================================== ============================ ============
+cell                               ports                        area (um2)
+================================== ============================ ============
+mirror_nfet_w420_l150_f2_1to1_cc   in out s b                   10.332
+mirror_nfet_w420_l150_f2_1to1_id   in out s b                   10.332
+mirror_nfet_w420_l150_f2_1to2_cc   in out s b                   12.448
+mirror_nfet_w420_l150_f2_1to2_id   in out s b                   12.448
+mirror_nfet_w420_l150_f2_1to4_cc   in out s b                   16.679
+mirror_nfet_w420_l150_f2_1to4_id   in out s b                   16.679
+mirror_pfet_w420_l150_f2_1to2_cc   in out s b vss               23.350
+mirror_pfet_w420_l150_f2_1to4_id   in out s b vss               29.765
+pair_nfet_w420_l150_f2_id          d1 g1 d2 g2 s b              12.600
+pair_nfet_w420_l150_f2_cc          d1 g1 d2 g2 s b              23.170
+pair_pfet_w420_l150_f2_id          d1 g1 d2 g2 s b vss          23.058
+pair_pfet_w420_l150_f2_cc          d1 g1 d2 g2 s b vss          36.986
+array_nfet_w420_l150_f2_ABCD_DCBA  da ga db gb dc gc dd gd s b  63.841
+array_pfet_w420_l150_f1_ABC_CBA    da ga db gb dc gc s b vss    63.066
+================================== ============================ ============
+
 Sign-off of the sweep
 ---------------------
 
-In that run every cell is clean in the kit's KLayout deck and in Magic's full rules, every cell
-matches its SPICE view in LVS with its ports in order, and the run took 5 s on an 8-core machine.
+In that run all 39 cells are clean in the kit's KLayout deck and in Magic's full rules, every cell
+matches its SPICE view in LVS with its ports in order, each of the four planted faults turned a
+passing item into a failing one, and the run took 34 s on an 8-core machine, 26 s of it in the
+faults.
 Further draws outside CI, each run once through ``signoff run --only drc,lvs``, passed DRC and LVS
 of every cell: two sets of 200 bare transistors at random (seeds 31 and 32, W 0.42 to 7 um, L 0.15
-to 4 um, 1 to 16 fingers) and 100 ringed ones over the same ranges.
+to 4 um, 1 to 16 fingers) and 100 ringed ones over the same ranges. Two draws of 120 matched cells
+(seeds 41 and 42 of a throwaway generator outside the project: a third each of mirrors, pairs and
+arrays of either kind, W 0.42 to 3 um, L 0.15 to 2 um, up to 8 fingers, ratios of two or three
+devices of 1 to 4 units, one to three rows of up to six letters, one or two dummies) passed DRC and
+LVS of every cell, 120 and 119 cells (the library refused one common-centroid ratio that leaves two
+odd counts), and ``stitchcells check`` passed every cell.
 The bench ``benches/prims_drive.sp`` compares the drain current of each extracted ringed cell with
 that of its fingers written as separate kit devices, with the gate and drain driven to the full
 1.8 V supply at tt, ss and ff. The ratio must lie within 1%. It guards against an extraction that

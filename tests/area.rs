@@ -92,3 +92,33 @@ fn nfet_one_finger_in_its_ring() {
 
     assert_area(cell.area_um2(), inner_width + ring, inner_height + ring);
 }
+
+#[test]
+fn nfet_mirror_one_to_two_in_its_ring() {
+    let mirror = sweep::mirrors()
+        .into_iter()
+        .find(|m| m.name() == "mirror_nfet_w420_l150_f2_1to2_cc")
+        .expect("the sweep has the 1:2 common-centroid nfet mirror");
+
+    // BAB of two-finger units and a dummy at each end: eight fingers
+    let inner_width = DIFF_SPACE + diffusion(8) + DIFF_SPACE;
+
+    // The poly contacts set the height. The dummies' gate contacts sit
+    // licon.14 below the strip, and the one gate level sits above it where
+    // its local interconnect keeps li.3 (0.17 um) from the columns', which
+    // end 0.085 um above the top diffusion licon (0.295 um). Each keeps the
+    // ring at licon.9 plus psd.5a, as in the ringed transistor.
+    let li_space = 170;
+    let li_enc_licon = 80;
+    let level = (W - (W - LICON) / 2) + (li_enc_licon + 5) + li_space + li_enc_licon;
+    assert_eq!(level, 630);
+    let bottom = POLY_LICON_DIFF_SPACE + LICON;
+    let top = level + LICON;
+    let contact_keep = POLY_LICON_PSDM_SPACE + IMPLANT_ENC_DIFF;
+    let inner_height = bottom + top + 2 * contact_keep;
+
+    let ring = 2 * (TAP + IMPLANT_ENC_DIFF);
+    assert_eq!((inner_width, inner_height, ring), (4230, 1630, 830));
+
+    assert_area(mirror.area_um2(), inner_width + ring, inner_height + ring);
+}
