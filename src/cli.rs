@@ -257,10 +257,7 @@ fn draw_array(args: &[String]) -> Result<String, String> {
             .flat_map(|row| row.chars())
             .collect::<BTreeSet<char>>()
             .into_iter()
-            .map(|c| {
-                let lower = c.to_ascii_lowercase();
-                ArrayDevice::new(c, &format!("d{lower}"), &format!("g{lower}"))
-            })
+            .map(ArrayDevice::own)
             .collect(),
     };
     devices.sort_by_key(|device| device.letter);

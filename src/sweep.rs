@@ -131,15 +131,7 @@ pub fn pairs() -> Vec<DiffPair> {
 /// Two-row arrays: four devices of their own gates and drains, and three
 /// devices of one-finger units, whose rows break into strips
 pub fn arrays() -> Vec<DeviceArray> {
-    let own = |letters: &str| -> Vec<ArrayDevice> {
-        letters
-            .chars()
-            .map(|c| {
-                let lower = c.to_ascii_lowercase();
-                ArrayDevice::new(c, &format!("d{lower}"), &format!("g{lower}"))
-            })
-            .collect()
-    };
+    let own = |letters: &str| -> Vec<ArrayDevice> { letters.chars().map(ArrayDevice::own).collect() };
     let one_finger = Mos::new(MosKind::Pfet, MOS_W_MIN, MOS_L_MIN, 1).expect("legal unit");
     vec![
         DeviceArray::new(least_unit(MosKind::Nfet), &["ABCD", "DCBA"], own("ABCD"), 1)

@@ -8,16 +8,18 @@ use stitchcells::inspect::{inspect, Centroid, Report};
 use stitchcells::prims::array::{DeviceArray, SOURCE};
 use stitchcells::sweep;
 
-fn scratch() -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("stitchcells-geometry-{}", std::process::id()));
+/// A folder of its own for each test, because the tests run in parallel
+/// and write cells of the same names
+fn scratch(test: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("stitchcells-geometry-{}-{test}", std::process::id()));
     fs::create_dir_all(&dir).unwrap();
     dir
 }
 
 /// Each matched cell's GDS as written, read back and inspected
-fn drawn(array: &DeviceArray) -> Report {
+fn drawn(array: &DeviceArray, test: &str) -> Report {
     let cell = array.cell();
-    let path = scratch().join(format!("{}.gds", cell.name));
+    let path = scratch(test).join(format!("{}.gds", cell.name));
     gds::write_dated(&cell, &path, gds::default_date()).unwrap();
     let layout = read_gds(&path).unwrap();
     inspect(&layout).unwrap_or_else(|e| panic!("{}: {e:?}", cell.name))
@@ -67,7 +69,7 @@ fn apart(list: &[(String, Centroid)]) -> Vec<String> {
 fn centroids_of_common_centroid_cells_coincide() {
     let mut checked = 0;
     for array in sweep::matched().iter().filter(|a| a.common_centroid()) {
-        let report = drawn(array);
+        let report = drawn(array, "centroids");
         let list = centroids(array, &report).unwrap();
         assert_eq!(apart(&list), Vec::<String>::new(), "{}", array.name);
         checked += 1;
@@ -79,7 +81,7 @@ fn centroids_of_common_centroid_cells_coincide() {
 #[test]
 fn a_dummy_sits_at_each_end_of_every_matched_row() {
     for array in sweep::matched() {
-        let report = drawn(&array);
+        let report = drawn(&array, "dummies");
         let matched: Vec<_> = report.rows.iter().filter(|r| r.matched).collect();
         assert_eq!(matched.len(), array.rows.len(), "{}", array.name);
         for row in matched {
@@ -104,7 +106,7 @@ fn an_interdigitated_row_of_unequal_halves_is_seen_apart() {
         .array()
         .unwrap();
     assert!(!mirror.common_centroid());
-    let list = centroids(&mirror, &drawn(&mirror)).unwrap();
+    let list = centroids(&mirror, &drawn(&mirror, "apart")).unwrap();
     assert_eq!(apart(&list).len(), 1);
 }
 
@@ -133,7 +135,7 @@ fn coincide_holds_within_half_a_grid_step_in_both_orders() {
 #[test]
 fn a_device_missing_from_the_gds_is_an_error() {
     let mut mirror = sweep::matched().remove(0);
-    let report = drawn(&mirror);
+    let report = drawn(&mirror, "missing");
     mirror.devices[1].drain = "nowhere".into();
     let error = centroids(&mirror, &report).unwrap_err();
     assert!(error.contains("no device in/nowhere/s"), "{error}");

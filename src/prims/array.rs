@@ -1,14 +1,11 @@
 //! Device array: units of one transistor placed in rows from a pattern of
-//! letters, one letter per device, every device with its own drain and gate
-//! and all of them sharing the source `s`. The units have no ties of their
-//! own, and a guard ring of the body's kind is their body tie `b`.
-//!
-//! Each row is as few diffusion strips as the units' source and drain nets
-//! allow, with dummies at both ends of every strip. Sources are strapped on
-//! metal 1 below a row, gates are contacted on one poly level per gate net
-//! above it, each level with its metal 1 track, and drains rise on metal 2
-//! to a metal 3 track, or to their own gate's track where a device is a
-//! diode. Two rows stand back to back around one source strap, and tracks
+//! letters, one letter per device, each device with its own drain and gate
+//! on the shared source `s`, inside a guard ring that is the body tie `b`.
+//! Each row is as few diffusion strips as the units' nets allow, with
+//! dummies at both ends of every strip. Sources are strapped on metal 1
+//! below a row, gates contacted on one poly level per gate net above it,
+//! and drains rise on metal 2 to a metal 3 track or to their own gate's
+//! level. Two rows stand back to back around one source strap, and tracks
 //! of one net in different rows are joined on metal 2 beside the array.
 
 use std::collections::BTreeSet;
@@ -16,8 +13,7 @@ use std::collections::BTreeSet;
 use crate::cell::{Cell, Device};
 use crate::geom::{snap_down, Nm, Rect};
 use crate::prims::guard_ring::{clearance, enclose};
-use crate::prims::mos::{contact_stack, Mos, ParamError, END_SD, INNER_SD, STRAP_WIDTH, TAP_WIDTH};
-use crate::prims::cuts;
+use crate::prims::mos::{contact_stack, ContactRows, Mos, ParamError, END_SD, INNER_SD, STRAP_WIDTH, TAP_WIDTH};
 use crate::route::{landing_width, strap, via_stack, Axis};
 use crate::tech::*;
 
@@ -56,6 +52,12 @@ impl ArrayDevice {
             drain: drain.into(),
             gate: gate.into(),
         }
+    }
+
+    /// A device on its letter's own nets: `da` and `ga` for A
+    pub fn own(letter: char) -> Self {
+        let lower = letter.to_ascii_lowercase();
+        ArrayDevice::new(letter, &format!("d{lower}"), &format!("g{lower}"))
     }
 }
 
@@ -378,12 +380,12 @@ impl DeviceArray {
         };
 
         // contact columns, as in a transistor
-        let contact_span = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
-        let licon_ys = cuts(contact_span.0, contact_span.1, LICON, LICON_SPACE);
-        let contact_top = licon_ys[licon_ys.len() - 1] + LICON;
-        let stacked = cuts(licon_ys[0], contact_top, MCON, MCON_SPACE);
-        let lift = contact_top - (stacked[stacked.len() - 1] + MCON);
-        let mcon_ys: Vec<Nm> = stacked.iter().map(|y| y + lift).collect();
+        let ContactRows {
+            span: contact_span,
+            licon_ys,
+            top: contact_top,
+            mcon_ys,
+        } = ContactRows::new(w);
         let mcon_lo = mcon_ys[0];
         let column_top = contact_top + MET1_ENC_MCON_END;
         let drain_bottom = mcon_lo - MET1_ENC_MCON_END;
@@ -802,10 +804,7 @@ fn merge_npc(cell: &mut Cell) {
 /// the lower-case letter, so that two arrays of one pattern on other nets
 /// never share a cell name: a 32-bit FNV-1a hash of every device's nets
 fn nets_suffix(devices: &[ArrayDevice]) -> String {
-    let default = devices.iter().all(|d| {
-        let lower = d.letter.to_ascii_lowercase();
-        d.drain == format!("d{lower}") && d.gate == format!("g{lower}")
-    });
+    let default = devices.iter().all(|d| *d == ArrayDevice::own(d.letter));
     if default {
         return String::new();
     }
@@ -839,13 +838,7 @@ mod tests {
     }
 
     fn own(letters: &str) -> Vec<ArrayDevice> {
-        letters
-            .chars()
-            .map(|c| {
-                let lower = c.to_ascii_lowercase();
-                ArrayDevice::new(c, &format!("d{lower}"), &format!("g{lower}"))
-            })
-            .collect()
+        letters.chars().map(ArrayDevice::own).collect()
     }
 
     #[test]

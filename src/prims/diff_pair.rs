@@ -3,7 +3,7 @@
 
 use crate::cell::Cell;
 use crate::prims::array::{dummy_suffix, ArrayDevice, DeviceArray};
-use crate::prims::mos::{Mos, ParamError};
+use crate::prims::mos::{check_even_fingers, Mos, ParamError};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum PairStyle {
@@ -32,15 +32,7 @@ pub struct DiffPair {
 
 impl DiffPair {
     pub fn new(unit: Mos, style: PairStyle, dummies: u32) -> Result<Self, ParamError> {
-        if unit.fingers % 2 == 1 {
-            return Err(ParamError {
-                param: "fingers",
-                message: format!(
-                    "a pair unit of {} fingers: it needs an even count, because each half is placed in two parts",
-                    unit.fingers
-                ),
-            });
-        }
+        check_even_fingers(&unit, "pair", "because each half is placed in two parts")?;
         let pair = DiffPair { unit, style, dummies };
         pair.array()?;
         Ok(pair)

@@ -3,7 +3,7 @@
 
 use crate::cell::Cell;
 use crate::prims::array::{dummy_suffix, ArrayDevice, DeviceArray};
-use crate::prims::mos::{Mos, ParamError};
+use crate::prims::mos::{check_even_fingers, Mos, ParamError};
 
 /// Order of the units in the row
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -76,15 +76,7 @@ impl Mirror {
                 message: "a diode and at least one output, each of one unit or more".into(),
             });
         }
-        if unit.fingers % 2 == 1 {
-            return Err(ParamError {
-                param: "fingers",
-                message: format!(
-                    "a mirror unit of {} fingers: it needs an even count, so that every unit ends in its source",
-                    unit.fingers
-                ),
-            });
-        }
+        check_even_fingers(&unit, "mirror", "so that every unit ends in its source")?;
         let mirror = Mirror {
             unit,
             ratio: ratio.to_vec(),

@@ -31,6 +31,17 @@ impl fmt::Display for ParamError {
 
 impl std::error::Error for ParamError {}
 
+/// Refuses a unit of an odd finger count, for a cell that needs `why`
+pub fn check_even_fingers(unit: &Mos, what: &str, why: &str) -> Result<(), ParamError> {
+    if unit.fingers % 2 == 1 {
+        return Err(ParamError {
+            param: "fingers",
+            message: format!("a {what} unit of {} fingers: it needs an even count, {why}", unit.fingers),
+        });
+    }
+    Ok(())
+}
+
 /// Refuses a length off the grid or below its minimum
 pub fn check_length(param: &'static str, value: Nm, min: Nm, what: &str) -> Result<(), ParamError> {
     if value.rem_euclid(GRID) != 0 {
@@ -101,6 +112,34 @@ pub struct Strip {
 impl Strip {
     pub fn x1(&self) -> Nm {
         self.x0 + self.length
+    }
+}
+
+/// Heights of the contacts in a diffusion column of width `w`: licons along
+/// the span that licon.5c leaves, and mcons flush with the top licon, so
+/// that a source strap below them is drawn as high as it can be
+pub(crate) struct ContactRows {
+    pub span: (Nm, Nm),
+    pub licon_ys: Vec<Nm>,
+    /// Top edge of the top licon
+    pub top: Nm,
+    pub mcon_ys: Vec<Nm>,
+}
+
+impl ContactRows {
+    pub fn new(w: Nm) -> Self {
+        let span = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
+        let licon_ys = cuts(span.0, span.1, LICON, LICON_SPACE);
+        let top = licon_ys[licon_ys.len() - 1] + LICON;
+        let stacked = cuts(licon_ys[0], top, MCON, MCON_SPACE);
+        let lift = top - (stacked[stacked.len() - 1] + MCON);
+        let mcon_ys = stacked.iter().map(|y| y + lift).collect();
+        ContactRows {
+            span,
+            licon_ys,
+            top,
+            mcon_ys,
+        }
     }
 }
 
@@ -282,14 +321,13 @@ impl Mos {
         let ties = self.tie_xs();
         let li_end = LI_ENC_LICON_END + GRID;
 
-        // Diffusion and its contact columns. The mcons sit flush with the top
-        // licon, so the source strap below them is drawn as high as it can be.
-        let contact_span = (DIFF_ENC_LICON_END, w - DIFF_ENC_LICON_END);
-        let licon_ys = cuts(contact_span.0, contact_span.1, LICON, LICON_SPACE);
-        let contact_top = licon_ys[licon_ys.len() - 1] + LICON;
-        let stacked = cuts(licon_ys[0], contact_top, MCON, MCON_SPACE);
-        let lift = contact_top - (stacked[stacked.len() - 1] + MCON);
-        let mcon_ys: Vec<Nm> = stacked.iter().map(|y| y + lift).collect();
+        // diffusion and its contact columns
+        let ContactRows {
+            span: contact_span,
+            top: contact_top,
+            mcon_ys,
+            ..
+        } = ContactRows::new(w);
         let (mcon_lo, mcon_hi) = (mcon_ys[0], contact_top);
         let mut columns: Vec<(Nm, &str)> = Vec::new();
         for strip in &strips {
