@@ -319,6 +319,29 @@ that of its fingers written as separate kit devices, with the gate and drain dri
 merges fingers into one wide device, which LVS accepts after merging parallel devices but which
 simulates in another model bin.
 
+The bench ``benches/prims_matched.sp`` measures the 14 matched cells after extraction at tt, ss and
+ff. Each mirror takes 10 uA into its diode with the output held at the diode's voltage, and its
+output current over the diode current, divided by the nominal ratio, must lie within 1%. Each pair
+splits a 20 uA tail with both gates at one voltage, and the current in ``d1`` over that in ``d2``
+must lie within 1%. In each array, with the gates biased by a kit unit carrying 10 uA and the drains
+at vdd/2, every device's current must lie within 1% of the mean of its array. Run by hand on the
+schematic views, the deck gave raw output currents of 20 and 40 uA for the 1:2 and 1:4 mirrors, and
+0.25 and 0.0625 with ``in`` and ``out`` swapped, so it sees a wrong ratio or a swapped port.
+
+The sweep is extracted with capacitance only, so these rows see device sizes, junctions and wiring,
+but not the resistance of contacts and straps. One extraction with ``parasitics = "rc"`` outside CI
+put ``mirror_pfet_w420_l150_f2_1to2_cc`` at 1.014 to 1.015 and the ``db`` device of
+``array_pfet_w420_l150_f1_ABC_CBA`` at 0.989 to 0.990, outside 1%, and six more figures within
+0.5% of the limits. A finger at a row's end has a source column of its own, beside the dummy,
+while every other source column serves two fingers, so the end fingers see less source resistance
+and carry more current. The least unit has one contact per column and 5 uA per finger, the worst
+case for this. The miss is listed in ``signoff/pending`` as ``tests:matched_rc``.
+
+An interdigitated pair of a two-finger unit places one-finger halves as ``ABBA``, so ``d1`` has the
+two end columns and both end dummies, and ``d2`` one shared column. The extraction put 0.80 fF of
+wiring capacitance on ``d1`` against 0.26 fF on ``d2`` (nfet). A unit of four fingers or more gives
+halves that end in their source, with balanced drains.
+
 The cells at the reach of one tie and of two pass with no margin to spare. A copy of the generator
 with the reach set 5 nm longer, run once through ``signoff run --only drc`` outside CI, drew the
 same cells 5 nm longer with the same ties, and Magic flagged LU.2 on the nfets and LU.3 on the
