@@ -1,11 +1,13 @@
 //! Command line: build the sweep's views, list the sweep, draw one
-//! transistor, mirror, pair or array, or check the layout of written cells.
+//! transistor, mirror, pair or array, check the layout of written cells, or
+//! estimate the area of a floorplan of arrays.
 
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
 use crate::cell::{Cell, MosKind};
 use crate::emit::write_views;
+use crate::estimate::estimate;
 use crate::connect::read_gds;
 use crate::geom::parse_um;
 use crate::inspect;
@@ -25,7 +27,8 @@ pub const USAGE: &str = "usage: stitchcells build [--out DIR] [--kit sky130]
        stitchcells array --kind nfet|pfet --w UM --l UM --fingers N --rows ROW[,ROW...]
                          [--nets A=DRAIN/GATE[,...]] [--dummies N] [--out DIR] [--kit sky130]
        stitchcells check [--alone] CELL.gds [CELL.gds ...]
-       stitchcells check --sweep DIR";
+       stitchcells check --sweep DIR
+       stitchcells estimate FILE.toml [--kit sky130]";
 
 /// Why a command failed
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -94,6 +97,7 @@ impl Options {
 pub fn run(args: &[String]) -> Result<String, Error> {
     match args.split_first() {
         Some((command, rest)) if command == "check" => check(rest),
+        Some((command, rest)) if command == "estimate" => estimate_file(rest),
         _ => Ok(draw(args)?),
     }
 }
@@ -362,4 +366,24 @@ fn check(args: &[String]) -> Result<String, Error> {
             failures.join("\n")
         ),
     })
+}
+
+/// `estimate FILE.toml`: the floorplan's area as the library draws it
+fn estimate_file(args: &[String]) -> Result<String, Error> {
+    let (file, rest) = args
+        .split_first()
+        .filter(|(file, _)| !file.starts_with("--"))
+        .ok_or_else(|| "estimate needs a floorplan file".to_string())?;
+    Options::parse(rest, &["kit"])?;
+
+    let failed = |message: String| Error::Failed {
+        report: String::new(),
+        message: format!("estimate {file}: {message}"),
+    };
+    if !Path::new(file).is_file() {
+        return Err(failed("no such file".into()));
+    }
+    let text = std::fs::read_to_string(file).map_err(|e| failed(e.to_string()))?;
+    let plan = estimate(&text).map_err(failed)?;
+    Ok(plan.report())
 }

@@ -5,6 +5,7 @@ pub mod cell;
 pub mod cli;
 pub mod connect;
 pub mod emit;
+pub mod estimate;
 pub mod geom;
 pub mod inspect;
 pub mod prims;

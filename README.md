@@ -23,6 +23,7 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `stitchcells mirror --kind nfet --w 0.42 --l 0.15 --fingers 2 --ratio 1:2 --order cc` | writes the three views of one mirror under `build/` (or `--out DIR`) and prints its name and area, where the unit needs an even finger count and `--dummies N` sets the dummies at each strip end (1 by default) |
 | `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
 | `stitchcells array --kind nfet --w 0.42 --l 0.15 --fingers 2 --rows ABCD,DCBA` | the same for a device array, where device A has the drain `da` and the gate `ga` unless `--nets A=out/in,B=in/in` names its nets |
+| `stitchcells estimate tests/cases/estimate/two_groups.toml` | prints the layout area of a floorplan of device arrays as the library draws them, with a routing allowance and the block's outer ring, before the layout exists (see below) |
 
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
@@ -33,6 +34,38 @@ The SPICE view test simulates the emitted nfet and pfet ring cells of eight fing
 `stitchcells check CELL.gds ...` reads each flat GDS back and finds its transistors. A finger is a poly gate that crosses a diffusion strip from below to above, and the diffusion on each side of it takes the net of the licons drawn there. The fingers of one gate net between the same two diffusion nets form a device, which is named after the labels of its nets (for example g/d/s), and a finger whose gate and both sides are one net is a dummy. A cell passes when every channel lies inside a closed band of tap of its body's kind (p-tap around an nfet, n-tap around a pfet), and when every strip of a row that holds two devices or more begins and ends with a dummy. A cell with no transistor fails, as does a diffusion region that holds licons of two nets.
 
 `--alone` drops the ring rule for a transistor drawn alone with its own ties, which a block will enclose later. `stitchcells check --sweep build/gds` checks the written GDS of every sweep cell, with `--alone` for exactly the `_bare` cells. The command prints `CELL: pass` or each failure of the cell, and it exits with status 1 when any cell fails or a file is missing or cannot be read.
+
+## Area estimate
+
+`stitchcells estimate FILE.toml` estimates the area of a sized circuit from our own primitives. Each `[[group]]` of the file is one `DeviceArray`, whose units of one transistor share a source and are placed in rows from a pattern of letters, with end dummies, inside the ring of its kind. A pfet group therefore gets its n-well, its n-tap ring and the p-tap ring around them. A device that matches nothing is still a group of one letter, so that it is counted with its dummies and ring.
+
+```toml
+routing = 0.25
+
+[[group]]
+name = "sinks"
+kind = "nfet"
+w = 4.0
+l = 2.0
+fingers = 2
+rows = ["ABBA", "BAAB"]
+devices = { A = "M14", B = "M15" }
+```
+
+| key | meaning |
+| --- | --- |
+| `routing` | fraction of the summed group area that is added for routing between groups, required, zero or more |
+| `name` | free text that names the group in the report |
+| `kind` | `nfet` or `pfet` |
+| `w`, `l` | finger width and length in um |
+| `fingers` | fingers per unit |
+| `rows` | the placement pattern, one string per row and one letter per unit |
+| `dummies` | dummy fingers at each strip end, 1 unless given |
+| `devices` | the device name in the netlist of each letter |
+
+Each group's line gives its devices with their unit counts, the width, height and area of the drawn cell's bounding box (ring included), the gate area W L of its device fingers, and that of its dummies. The estimate is the sum of the group areas, plus the routing allowance, plus the block's outer p-tap ring. That ring is the library's `GuardRing` drawn around a square whose area is the sum and the allowance, so it adds 0.415 um of tap and implant on each side of the square. The last line is the ratio of the estimate to the gate area of the devices, dummies not included.
+
+The file names no nets, so every device is drawn on its own drain and gate. Devices that share a gate, as in a mirror, take one gate level each here and come out somewhat larger than they will be drawn. A file that is missing or garbled, an unknown or missing key, a negative routing, a device named twice, or a group that the library refuses makes the command exit with status 1 and give the reason.
 
 ## Tools needed
 
