@@ -67,6 +67,27 @@ Each group's line gives its devices with their unit counts, the width, height an
 
 The file names no nets, so every device is drawn on its own drain and gate. Devices that share a gate, as in a mirror, take one gate level each here and come out somewhat larger than they will be drawn. A file that is missing or garbled, an unknown or missing key, a negative routing, a device named twice, or a group that the library refuses makes the command exit with status 1 and give the reason.
 
+## Sizing package
+
+The Python package `sizing` (`python/sizing/`) reads the small-signal parameters of a block's transistors from one ngspice operating point and evaluates the paper's expressions on them. `operating_point(deck, folder, section, temperature, instances, nodes)` takes a testbench (a path or its text) that has its title line and includes its netlist. It adds the kit library at the section (tt, ss, ff, sf or fs) and the temperature, runs one batch `op` with one thread in the given folder, and returns the values asked for. The testbench must not set `.lib`, `.temp` or a `.control` section of its own, because the runner sets them. An instance is named by its ngspice path and its kit device, so `xdut.xm2_0` with `sky130_fd_pr__pfet_01v8` is read as `@m.xdut.xm2_0.msky130_fd_pr__pfet_01v8[gm]`. ngspice writes the vectors as ASCII raw files (`op_0.raw` and on, 200 vectors each, because ngspice 45 refuses a single write of 1000), and spicelib reads them back. Relative includes of a testbench given as a path are taken from its folder, and those of a text from the current folder.
+
+| name | returns |
+| --- | --- |
+| `mos_instances(netlist, subcircuit)` | every kit transistor of the subcircuit, nested ones by their path (`xleft.xm1_0`), with its kind, d, g, s and b nodes, w and l |
+| `operating_point(...)` | `devices[path][parameter]` for gm, gmbs, gds, vdsat, id, vds, vgs, vth and cgg, and `nodes[name]` |
+| `group_fingers(devices)` | device `M2` from the fingers `xm2_0`, `xm2_1` and so on, with gm, gmbs, gds, id and cgg summed and the other values taken from finger 0 |
+| `equations.input_resistance(gm_a, gm_b)` | Rin = 1/(gm_a + gm_b) |
+| `equations.current_gain(terms)` | alpha = sum(gm_i G_i)/sum(gm_i) over pairs of the common-gate gm and the gain of its path to `z` |
+| `equations.mirror_ratio(gm_out, gm_diode)` | gm_out/gm_diode |
+| `equations.cascode_transfer(gm, gmbs, gds_load)` | (gm + gmbs)/(gm + gmbs + gds_load), for a common-gate device whose source node has gds_load to ground |
+| `equations.transconductor(gm22, gm23, gm24, gm25)` | beta_1, beta_2 and gm = beta_1 gm22, which is dIx/dVz with `vref` held |
+
+A path gain is the product of its mirror ratios and cascode transfers. For example, an input whose two devices of 400 uS and 200 uS feed paths with gains of 0.98 and 1.01 has alpha = (0.392 + 0.202)/0.6 = 0.99. The package holds nothing specific to the block's device numbers.
+
+Every failure of a run raises `OperatingPointError`, and no value is ever returned as zero or left out. This covers a missing `PDK_ROOT` or kit library, an unknown section, a non-zero exit or an error line of ngspice, and the failures that ngspice prints without an error status (an operating point without a solution, a vector that is not available, a write of too many vectors). A missing raw file or vector and a value that is not a finite number fail as well. The equations raise `SizingError`, the base class of `OperatingPointError`, for a gm that is zero, negative or not finite.
+
+The sizing test checks the equations against hand figures, in both orders wherever two devices differ, and checks that each function refuses a gm of 0, -1e-12, NaN and infinity. Its ngspice check biases a two-finger nfet_01v8 diode (w = 1 um, l = 0.5 um per finger) at 10 uA, tt, 27 C, beside two copies whose drains follow the diode and whose gates sit 0.5 mV below and above it. The diode's gm, summed over its fingers, must equal the slope of the copies' drain currents over 1 mV within 2%, so a factor of 2 or a wrong vector fails. Two further runs ask for an instance that does not exist and include a deck with an unknown subcircuit, and both must raise. The test makes three ngspice runs in all.
+
 ## Tools needed
 
 | tool | version | used for |
@@ -74,6 +95,9 @@ The file names no nets, so every device is drawn on its own drain and gate. Devi
 | `signoff` | as installed on the machine | DRC, LVS, extraction and the specification, and the verdict |
 | Rust | 1.95.0 through rustup, pinned in `rust-toolchain.toml` | the generator and its tests |
 | Python 3 | with the venv module | the Python tests |
+| pytest | 9.2.0, pinned in `python/requirements.txt` like the two below | running the Python tests |
+| numpy | 2.5.5 | checking the values that `sizing` reads from the raw files |
+| spicelib | 1.6.4 | reading ngspice's raw files and listing a netlist's instances in `sizing` |
 | ngspice | 45 | simulation of views and benches |
 | Magic | | extraction and DRC, called by `signoff` |
 | Netgen | | LVS, called by `signoff` |
