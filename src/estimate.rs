@@ -8,7 +8,7 @@ use serde::Deserialize;
 use crate::cell::MosKind;
 use crate::geom::{parse_um, snap_up, Nm, Rect};
 use crate::prims::array::{ArrayDevice, DeviceArray};
-use crate::prims::guard_ring::{GuardRing, RingKind};
+use crate::prims::guard_ring::{clearance, GuardRing, RingKind};
 use crate::prims::mos::Mos;
 
 #[derive(Deserialize)]
@@ -29,7 +29,19 @@ struct GroupText {
     fingers: u32,
     rows: Vec<String>,
     dummies: Option<u32>,
+    ring: Option<String>,
     devices: BTreeMap<String, String>,
+}
+
+/// Where a group's ring comes from
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Ring {
+    /// Its own ring, as the array draws it alone
+    Own,
+    /// The block's outer p-tap ring alone (nfet groups)
+    Outer,
+    /// One ring of its kind shared with the other groups of this name
+    Shared(String),
 }
 
 /// One group as drawn: a device array in the ring of its kind
@@ -39,6 +51,7 @@ pub struct GroupEstimate {
     /// Netlist name and unit count of each device, in letter order
     pub devices: Vec<(String, usize)>,
     pub array: DeviceArray,
+    pub ring: Ring,
     pub width_um: f64,
     pub height_um: f64,
     pub area_um2: f64,
@@ -50,6 +63,8 @@ pub struct GroupEstimate {
 pub struct Estimate {
     pub routing: f64,
     pub groups: Vec<GroupEstimate>,
+    /// Name, member count and added area of every shared ring
+    pub shared_rings: Vec<(String, usize, f64)>,
     pub sum_um2: f64,
     pub allowance_um2: f64,
     /// Side of the square inside the outer ring, in nm
@@ -95,8 +110,38 @@ pub fn estimate(text: &str) -> Result<Estimate, String> {
         .map(|group| draw_group(group).map_err(|e| format!("group '{}': {e}", group.name)))
         .collect::<Result<Vec<_>, _>>()?;
 
+    // shared rings around their groups placed side by side
+    let mut shared_rings = Vec::new();
+    let mut names: Vec<&str> = groups
+        .iter()
+        .filter_map(|g| match &g.ring {
+            Ring::Shared(name) => Some(name.as_str()),
+            _ => None,
+        })
+        .collect();
+    names.dedup();
+    names.sort();
+    names.dedup();
+    for name in names {
+        let members: Vec<&GroupEstimate> = groups.iter().filter(|g| g.ring == Ring::Shared(name.into())).collect();
+        let kind = members[0].array.unit.kind;
+        if members.iter().any(|g| g.array.unit.kind != kind) {
+            return Err(format!("ring '{name}' holds both nfet and pfet groups"));
+        }
+        let width: Nm = members.iter().map(|g| clearance(&g.array.core()).width()).sum();
+        let height: Nm = members.iter().map(|g| clearance(&g.array.core()).height()).max().unwrap_or(0);
+        let inner = Rect::new(0, 0, snap_up(width), snap_up(height));
+        let ring_kind = match kind {
+            MosKind::Nfet => RingKind::Ptap,
+            MosKind::Pfet => RingKind::Ntap,
+        };
+        let ring = GuardRing::new(ring_kind, inner, "b").map_err(|e| format!("ring '{name}': {e}"))?;
+        shared_rings.push((name.to_string(), members.len(), ring.area_um2() - inner.area() as f64 * 1e-6));
+    }
+
     // outer p-tap ring around a square of the placed area
-    let sum_um2: f64 = groups.iter().map(|g| g.area_um2).sum();
+    let sum_um2: f64 =
+        groups.iter().map(|g| g.area_um2).sum::<f64>() + shared_rings.iter().map(|(_, _, area)| area).sum::<f64>();
     let allowance_um2 = routing * sum_um2;
     let ring_side = snap_up(((sum_um2 + allowance_um2).sqrt() * 1000.0).ceil() as Nm);
     let inner = Rect::new(0, 0, ring_side, ring_side);
@@ -113,6 +158,7 @@ pub fn estimate(text: &str) -> Result<Estimate, String> {
         gate_um2: groups.iter().map(|g| g.gate_um2).sum(),
         dummy_gate_um2: groups.iter().map(|g| g.dummy_gate_um2).sum(),
         groups,
+        shared_rings,
     })
 }
 
@@ -147,9 +193,21 @@ fn draw_group(group: &GroupText) -> Result<GroupEstimate, String> {
     let rows: Vec<&str> = group.rows.iter().map(String::as_str).collect();
     let array = DeviceArray::new(unit, &rows, devices, group.dummies.unwrap_or(1)).map_err(|e| e.to_string())?;
 
-    // drawn size and gate area
+    let ring = match group.ring.as_deref() {
+        None => Ring::Own,
+        Some("outer") if kind == MosKind::Nfet => Ring::Outer,
+        Some("outer") => return Err("a pfet group needs an n-tap ring, so it cannot lie in the outer ring alone".into()),
+        Some("") => return Err("ring is empty".into()),
+        Some(name) => Ring::Shared(name.into()),
+    };
+
+    // drawn size and gate area: the whole cell with its own ring, or the
+    // array's clearance box inside a ring drawn elsewhere
     let cell = array.cell();
-    let bbox = cell.bbox().expect("an array draws shapes");
+    let bbox = match ring {
+        Ring::Own => cell.bbox().expect("an array draws shapes"),
+        _ => clearance(&array.core()),
+    };
     let finger_um2 = (unit.w * unit.l) as f64 * 1e-6;
     let active = names.iter().map(|(_, units)| units).sum::<usize>() * unit.fingers as usize;
     let dummies = array.devices_in_order().len() - active;
@@ -158,10 +216,11 @@ fn draw_group(group: &GroupText) -> Result<GroupEstimate, String> {
         devices: names,
         width_um: bbox.width() as f64 * 1e-3,
         height_um: bbox.height() as f64 * 1e-3,
-        area_um2: cell.area_um2(),
+        area_um2: bbox.area() as f64 * 1e-6,
         gate_um2: active as f64 * finger_um2,
         dummy_gate_um2: dummies as f64 * finger_um2,
         array,
+        ring,
     })
 }
 
@@ -190,8 +249,12 @@ impl Estimate {
             ));
         }
 
+        for (name, members, area) in &self.shared_rings {
+            text.push_str(&format!("ring {name} around {members} groups side by side: {area:.3} um2\n"));
+        }
+
         let side_um = self.ring_side as f64 * 1e-3;
-        text.push_str(&format!("\nsum of groups       {:>10.3} um2\n", self.sum_um2));
+        text.push_str(&format!("\nsum of groups       {:>10.3} um2  (rings included)\n", self.sum_um2));
         text.push_str(&format!("routing allowance   {:>10.3} um2  ({} of the sum)\n", self.allowance_um2, self.routing));
         text.push_str(&format!(
             "outer p-tap ring    {:>10.3} um2  (GuardRing around a square of {side_um:.3} um side, the area of the sum and allowance)\n",

@@ -93,3 +93,50 @@ fn refused_files() {
         assert!(output.stdout.is_empty(), "{case}");
     }
 }
+
+#[test]
+fn shared_ring_by_hand() {
+    use stitchcells::prims::guard_ring::{clearance, GuardRing, RingKind};
+    use stitchcells::geom::Rect;
+
+    let output = estimate("shared_ring.toml");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+
+    let load = DeviceArray::new(Mos::new(MosKind::Pfet, 2000, 1000, 2).unwrap(), &["AB"], own("AB"), 1).unwrap();
+    let source = DeviceArray::new(Mos::new(MosKind::Pfet, 3000, 2000, 1).unwrap(), &["A"], own("A"), 1).unwrap();
+    let pair = DeviceArray::new(Mos::new(MosKind::Nfet, 2000, 500, 2).unwrap(), &["AB"], own("AB"), 1).unwrap();
+    let boxes: Vec<Rect> = [&load, &source, &pair].iter().map(|a| clearance(&a.core())).collect();
+
+    // each group counts its clearance box only
+    for (name, bbox) in ["load", "source", "pair"].iter().zip(&boxes) {
+        let area = bbox.area() as f64 * 1e-6;
+        assert!((group_area(&stdout, name) - area).abs() < 0.001, "{name}\n{stdout}");
+    }
+
+    // one n-tap ring around the two pfet boxes side by side, none for the nfet pair
+    let inner = Rect::new(0, 0, boxes[0].width() + boxes[1].width(), boxes[0].height().max(boxes[1].height()));
+    let ring = GuardRing::new(RingKind::Ntap, inner, "b").unwrap();
+    let ring_um2 = ring.area_um2() - inner.area() as f64 * 1e-6;
+    let groups: f64 = boxes.iter().map(|b| b.area() as f64 * 1e-6).sum();
+    let sum = figure(&stdout, "sum of groups");
+    assert!((sum - (groups + ring_um2)).abs() < 0.01, "sum {sum}, hand {}\n{stdout}", groups + ring_um2);
+    assert!(stdout.contains("ring vdd around 2 groups"), "{stdout}");
+
+    // drawn alone, each would be larger than its box inside a shared ring
+    assert!(load.area_um2() > boxes[0].area() as f64 * 1e-6);
+    assert!(pair.area_um2() > boxes[2].area() as f64 * 1e-6);
+}
+
+#[test]
+fn refused_rings() {
+    for (case, message) in [
+        ("outer_pfet.toml", "group 'load': a pfet group needs an n-tap ring"),
+        ("mixed_ring.toml", "ring 'vdd' holds both nfet and pfet groups"),
+    ] {
+        let output = estimate(case);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{case}: {stderr}");
+        assert!(stderr.contains(message), "{case}: {stderr}");
+    }
+}

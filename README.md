@@ -61,9 +61,10 @@ devices = { A = "M14", B = "M15" }
 | `fingers` | fingers per unit |
 | `rows` | the placement pattern, one string per row and one letter per unit |
 | `dummies` | dummy fingers at each strip end, 1 unless given |
+| `ring` | where the group's ring comes from: absent for a ring of its own, `outer` for an nfet group that lies in the block's outer p-tap ring alone, or a name shared by groups of one kind that sit side by side in one ring of that kind (one n-well for pfet groups) |
 | `devices` | the device name in the netlist of each letter |
 
-Each group's line gives its devices with their unit counts, the width, height and area of the drawn cell's bounding box (ring included), the gate area W L of its device fingers, and that of its dummies. The estimate is the sum of the group areas, plus the routing allowance, plus the block's outer p-tap ring. That ring is the library's `GuardRing` drawn around a square whose area is the sum and the allowance, so it adds 0.415 um of tap and implant on each side of the square. The last line is the ratio of the estimate to the gate area of the devices, dummies not included.
+Each group's line gives its devices with their unit counts, the width, height and area of the drawn cell's bounding box (ring included), the gate area W L of its device fingers, and that of its dummies. A group in a shared or outer ring counts the clearance box of its array alone, and each shared ring adds the area of one ring of its kind around its groups placed side by side. The estimate is the sum of the group areas and shared rings, plus the routing allowance, plus the block's outer p-tap ring. That ring is the library's `GuardRing` drawn around a square whose area is the sum and the allowance, so it adds 0.415 um of tap and implant on each side of the square. The last line is the ratio of the estimate to the gate area of the devices, dummies not included.
 
 The file names no nets, so every device is drawn on its own drain and gate. Devices that share a gate, as in a mirror, take one gate level each here and come out somewhat larger than they will be drawn. A file that is missing or garbled, an unknown or missing key, a negative routing, a device named twice, or a group that the library refuses makes the command exit with status 1 and give the reason.
 
