@@ -70,6 +70,11 @@ def bias(name):
     )
 
 
+def pole_node(node):
+    """A port of the block is a node of the testbench, any other node is inside xa."""
+    return node if node in ("p", "n", "z", "x") else f"xa.{node}"
+
+
 def margin_lines(path, table, tag):
     """Vds beyond Vdsat of finger 0 of every device, printed in mV."""
     lines = []
@@ -102,8 +107,11 @@ def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
         "Rzl zl vref 1k",
         "Vxm x vref 0",
         block("a", ["p", "n", "z", "x", "vref", "ib1a", "ib2a", "vdd", "0"]),
-        ".control",
     ]
+    poles = [] if seed is not None else table.get("pole_nodes", [])
+    for node in poles:
+        lines.append(f"Iac_{node} 0 {pole_node(node)} dc 0 ac 0")
+    lines.append(".control")
     control = []
     if seed is not None:
         control += ["op", "let iz = 1e6*i(vzm)", "echo iz0 = $&iz"]
@@ -186,6 +194,20 @@ def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
             "let pk_ = peak_/g0_",
             f"echo ac.peak_{terminal} = $&pk_",
             f"alter {source} ac = 0",
+            "destroy all",
+        ]
+
+    # pole of each node: -3 dB of its impedance to ground
+    for node in poles:
+        control += [
+            f"alter iac_{node} acmag = 1",
+            "ac dec 40 1k 10g",
+            f"let zdb = db(v({pole_node(node)}))",
+            "meas ac z0 find zdb at=1k",
+            "let target = z0 - 3.0103",
+            "meas ac fpole when zdb=target fall=1",
+            f"echo pole.{node} = $&fpole",
+            f"alter iac_{node} acmag = 0",
             "destroy all",
         ]
 
@@ -348,7 +370,15 @@ def run_deck(text, folder):
     return figures
 
 
+class Figures(dict):
+    """A run's printed figures, where a missing one is an error and never a zero."""
+
+    def __missing__(self, key):
+        raise StudyError(f"figure '{key}' was not printed")
+
+
 def summarize(figures, table):
+    figures = Figures(figures)
     out = {}
     for key in ("iz0", "vp", "vn", "idd"):
         out[key] = figures[key]
@@ -373,6 +403,7 @@ def summarize(figures, table):
     out["hr_worst"] = worst
     out["margins"] = margins
     out["nodes"] = {k[5:]: v for k, v in figures.items() if k.startswith("node.")}
+    out["poles"] = {k[5:]: v / 1e6 for k, v in figures.items() if k.startswith("pole.")}
     sens = {k[5:]: v - figures["sens0"] for k, v in figures.items() if k.startswith("sens.")}
     if sens:
         out["budget"] = budget(sens, table)
@@ -380,6 +411,8 @@ def summarize(figures, table):
 
 
 def budget(sens, table):
+    if not sens:
+        raise StudyError("no probe slopes were printed")
     rows = []
     total = 0.0
     for name, slope in sens.items():

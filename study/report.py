@@ -86,6 +86,50 @@ def operating(netlist, corner, folder):
     return {name: device.values for name, device in group_fingers(point.devices).items()}
 
 
+def attempt_row(label, results, mc_results):
+    """Worst figures of one candidate over the corners it was run at."""
+    singles = {c: results[f"single:{c}"] for c in CORNERS if f"single:{c}" in results}
+    if not singles:
+        raise ReportError(f"{label}: no standalone run")
+
+    def least(key):
+        corner = min(singles, key=lambda c: singles[c][key])
+        return f"{singles[corner][key]:.3f} ({LABEL[corner]})"
+
+    rin = [singles[c][k] for c in singles for k in ("rin_p", "rin_n")]
+    offset = {c: abs(f["iz0"]) + 3 * f["budget"]["sigma_ua"] for c, f in singles.items() if "budget" in f}
+    chained = {}
+    for c in singles:
+        chain = results.get(f"chain_n:{c}")
+        if chain and "sens0" in chain:
+            chained[c] = abs(chain["iz0a"]) + 3 * budget_sigma(chain, results["devices"])
+    margin = {c: margins({"hr_" + k[3:]: v for k, v in f["margins"].items()}) for c, f in singles.items()}
+    worst = min(margin, key=lambda c: margin[c][0])
+    cells = [label, least("alpha_p"), least("alpha_n"), f"{min(rin):.2f} to {max(rin):.2f}", least("bw_p"),
+             least("bw_n"), f"{margin[worst][0]:.0f} {margin[worst][1]} ({LABEL[worst]})"]
+    if offset:
+        c = max(offset, key=offset.get)
+        cells.append(f"{offset[c]:.2f} ({LABEL[c]})")
+    else:
+        cells.append("")
+    if chained:
+        c = max(chained, key=chained.get)
+        cells.append(f"{chained[c]:.2f} ({LABEL[c]})")
+    else:
+        cells.append("")
+    if mc_results:
+        stats = mc(mc_results, "mc_single")
+        mean, sigma, n = stats["iz"]
+        cells.append(f"{abs(mean) + 3 * sigma:.2f} ({n})")
+    else:
+        cells.append("")
+    return cells
+
+
+def budget_sigma(figures, devices):
+    return budget(figures, devices)[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
@@ -95,6 +139,9 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "study" / "report"))
     parser.add_argument("--run", required=True, help="how the results were made, for the document")
     parser.add_argument("--out", default=str(ROOT / "doc" / "cccdta_figures.rst"))
+    parser.add_argument("--attempt", nargs=4, action="append", default=[],
+                        metavar=("LABEL", "TABLE", "RESULTS", "MC"),
+                        help="a recorded attempt: its label, device table, corner results and tt Monte Carlo (or -)")
     args = parser.parse_args(argv)
 
     devices = tomllib.loads(Path(args.table).read_text())["device"]
@@ -163,7 +210,6 @@ def main(argv=None):
     # budget tables
     for corner in ("tt", "tt_cold", "ss_cold"):
         values = operating(args.netlist, corner, Path(args.work) / corner)
-        mirror = values["M16"]["gm"] / (2 * math.pi * (values["M16"]["cgg"] + values["M17"]["cgg"])) / 1e6
         for kind in ("single", "chain_n"):
             f = results[f"{kind}:{corner}"]
             if kind == "single":
@@ -173,21 +219,23 @@ def main(argv=None):
                 sigma, rows_ = budget(f, devices)
             rows_ = sorted(rows_, key=lambda row: -row[1])
             rows = []
-            for name, share, slope in rows_[:8]:
+            poles = results[f"single:{corner}"]["poles"]
+            for name, share, slope in rows_:
                 d = devices[name]
                 v = values[name]
+                node = d["g"] if d["g"] in poles and d["g"] not in ("z",) else d["d"]
+                pole = f"{node} {poles[node]:.0f}" if node in poles else ""
                 rows.append([name, d["kind"], f"{d['w'] * d['nf']:.2f}", f"{d['l']:.2f}", d["nf"],
                              f"{d['w'] * d['l'] * d['nf']:.1f}", f"{1e6 * abs(v['id']):.1f}",
-                             f"{v['gm'] / abs(v['id']):.1f}", f"{slope:+.3f}", f"{share:.3f}",
-                             f"{100 * share ** 2 / sigma ** 2:.1f}"])
-            rest = max((100 * row[1] ** 2 / sigma ** 2 for row in rows_[8:]), default=0.0)
+                             f"{v['gm'] / abs(v['id']):.1f}", f"{slope:+.4f}", f"{share:.4f}",
+                             f"{100 * share ** 2 / sigma ** 2:.2f}", pole])
             title = f"Offset budget, {LABEL[corner]}, {'standalone' if kind == 'single' else 'z at the input of a second block'}"
             text += [title, "-" * len(title), "",
-                     f"Sigma at z {sigma:.3f} uA. No other device holds more than {rest:.2f}% of the variance. "
-                     f"The mirror's gate node (M16, M17) has its pole near gm16 / (2 pi Cgg) = {mirror:.0f} MHz, "
-                     "counting the two gates only.", "",
+                     f"Sigma at z {sigma:.3f} uA. The pole is that of the device's signal node (its gate for "
+                     "the mirror and load devices, its drain otherwise), the -3 dB frequency of the node's impedance "
+                     "in the standalone run, in MHz.", "",
                      table(["device", "type", "W um", "L um", "fingers", "area um2", "Id uA", "gm/Id 1/V",
-                            "dIz/dVth uA/mV", "sigma uA", "share %"], rows)]
+                            "dIz/dVth uA/mV", "sigma uA", "share %", "pole MHz"], rows)]
 
     # mismatch
     rows = []
@@ -210,6 +258,21 @@ def main(argv=None):
                  "seeds 1 to 40. In a chain both blocks draw their own mismatch.", "",
                  table(["corner", "load", "samples", "mean Iz0 uA", "sigma uA", "|mean|+3 sigma", "budget sigma",
                         "MC over budget %", "alpha_n mean", "alpha_n sigma", "alpha_n -3 sigma"], rows)]
+
+    # recorded attempts
+    rows = []
+    for label, table_path, study, mc_path in args.attempt:
+        data = json.loads(Path(study).read_text())
+        data["devices"] = tomllib.loads(Path(table_path).read_text())["device"]
+        mc_data = json.loads(Path(mc_path).read_text()) if mc_path != "-" else None
+        rows.append(attempt_row(label, data, mc_data))
+    if rows:
+        text += ["Recorded attempts", "-----------------", "",
+                 "The worst figure of each attempt over the corners it was run at, with that corner. The offset "
+                 "columns are |Iz0| + 3 sigma of the budget standalone and with ``z`` at a second block's ``n``, "
+                 "and |mean| + 3 sigma of the 40-sample Monte Carlo at tt 27 C.", "",
+                 table(["attempt", "alpha_p", "alpha_n", "Rin kOhm", "bw_p MHz", "bw_n MHz", "margin mV",
+                        "offset uA", "chained uA", "MC tt uA"], rows)]
 
     Path(args.out).write_text("\n".join(text))
     print(f"wrote {args.out}")
