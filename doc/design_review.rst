@@ -36,8 +36,9 @@ Design review of the plan
        kit's mismatch constants and equalises mirror drain voltages. The
        chosen candidate must show bw_p and bw_n of at least 55 MHz at
        tt 125 C and a three sigma offset of at most 1.2 uA.
-     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
-       netlist of record".
+     - *CCCDTA topology study*, attempts 2 and 5 to 6, and the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. bw_n is 62.9 MHz and bw_p
+       293 MHz at tt 125 C. The three sigma offset row stays open at -40 C
+       (see the study), and its schematic items are the next issue's.
    * - D2
      - The headroom study at tt 125 C. The common-gate device has a Vsd of
        0.111 V against a Vdsat of 0.119 V, so it is in triode, although a
@@ -45,8 +46,7 @@ Design review of the plan
      - medium
      - The 0.15 V claim is withdrawn. The topology study prints Vds minus
        Vdsat for every device at every corner and requires at least 50 mV.
-     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
-       netlist of record".
+     - The margin column of the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. The least margin is 76 mV (M11, sf 27 C).
    * - D3
      - The ``dc`` bench at any corner, In = +10 uA, ``p`` open. The chord
        gain (Iz(I) - Iz(0)) / I gives alpha_n near -1.0 and lin_err_pct near
@@ -98,8 +98,9 @@ Design review of the plan
        role and path). New devices are numbered from M26 upward, unused
        numbers are noted in the netlist, and M17 stays the output of an
        ``n``-path mirror, so its fault fails ``spec:alpha_n`` alone.
-     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
-       netlist of record".
+     - The device map in *CCCDTA circuit* and the unused-number lines of
+       ``designs/cccdta/cccdta.spice``. M17 is the ``n`` mirror's output. The
+       M17 fault entry is the next issue's.
    * - D7
      - A ``[[fault]]`` with ``build = "make"`` applied its patch and then ran
        a whole block sign-off, which planted the faults again. One level
@@ -158,10 +159,10 @@ Design review of the plan
        tail mirror included, so the pin keeps its compliance. The topology
        study fixes the direction of each pin, and the bias block's testbench
        drives the CCCDTA through its real mirrors.
-     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
-       netlist of record" brings the internal diodes, the pin directions and
-       the port table. The bias block's testbench comes with the bias block
-       of the next release.
+     - The port table in *CCCDTA circuit*: IB1 and IB2 flow into the pins,
+       into the NMOS diodes M7 and M32, which hold the pins at 0.73 V to
+       0.77 V and 0.60 V to 0.69 V. The bias block's testbench comes with the
+       bias block of the next release.
    * - D11
      - The requirements keep the review table under ``doc/``, and the
        architecture had only a ``docs/`` folder.
@@ -209,11 +210,10 @@ users connect and simulate the block.
        headroom with ``z``, and then ``x``, driving the ``p`` and ``n`` of a
        second block, and a candidate that misses the limits there is
        rejected. The port table states the input voltages.
-     - Not built yet. "CCCDTA circuit: 1.8 V topology study, sizing code and
-       netlist of record" and "CCCDTA benches over corners and Monte Carlo,
-       the sizing agreement and the netlist faults". Until then the case
-       stands as the row ``tests:cascade_z_to_p`` in the project's pending
-       list.
+     - The chained runs of the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*: the chain gain is the product of the
+       standalone gains to within 0.02% at every corner, block a keeps at
+       least 76 mV of margin, and the port table states the input voltages.
+       The chained bench rows are the next issue's.
    * - R2
      - The SPICE view that the block's Rust description writes
        (``build/spice/cccdta.spice``) is compared with nothing. LVS compares
@@ -228,6 +228,87 @@ users connect and simulate the block.
      - Not built yet. "CCCDTA layout from primitives: DRC, LVS, extraction
        and re-simulation". Until then the case stands as the row
        ``tests:cccdta_spice_view`` in the project's pending list.
+
+Review of the amended plan
+--------------------------
+
+A second review rebuilt candidate C from the plan's study and held it against the offset, the area
+and the chained cases. Its rows are those of the plan's review record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M3
+     - Candidate C as first sized, tt -40 C, ``z`` at the quiescent input
+       voltage of an identical block (1.14 V) instead of 0.9 V. The
+       systematic offset moves about -1.3 uA per volt of ``z`` through the
+       uncascoded PMOS outputs, and |Iz0| + 3 sigma reaches 1.64 uA against
+       1.5 uA, while 0.9 V gives 1.30 uA.
+     - high
+     - The study holds ``z`` at the next block's input voltage too, and the
+       outputs at ``z`` are cascoded.
+     - the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. Chained and standalone Iz0 differ by 0.02 uA at
+       most. The chained offset row of the benches is the next issue's.
+   * - M4
+     - The same sizing reaches 1.1 uA to 1.3 uA at three sigma with
+       3994 um2 of gate area, several times what the 3000 um2 area row
+       allows.
+     - high
+     - Area is allocated in proportion to each device's mismatch
+       coefficient, paths that carry no signal run at the least bias, and
+       the layout area is estimated from our own primitives before sizes are
+       chosen.
+     - ``stitchcells estimate designs/cccdta/floorplan.toml``: 2734 um2 for
+       828 um2 of gate area, and *CCCDTA topology study*, attempts 5 and 6.
+   * - V1
+     - The offset target fails chained at -40 C even after reallocation: the
+       budget sigma grows by 1.156 from 27 C and the chained mean is
+       -0.37 uA, so |mean| + 3 sigma is 1.76 uA to 1.86 uA chained.
+     - high
+     - Cascode the outputs at ``z`` and the mirror's diode side, run the
+       ``n`` mirror at the least current and gm/Id its headroom allows, and
+       budget |mean| + 3 sigma at the worst corner, chained.
+     - the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. The chained mean is -0.05 uA at tt -40 C. The
+       1.2 uA target is not met at -40 C at the area that fits (budget
+       1.27 uA chained), which *CCCDTA topology study* records with its three
+       attempts.
+   * - V2
+     - With the drift left, the chained row needs a sigma of 0.325 uA at
+       27 C, about 7800 um2 of gate area, and even the failing allocations
+       came to 2040 um2 to 2550 um2 of gate area.
+     - high
+     - The structural changes of V1 first, then an area estimate with
+       dummies, wells, taps, rings and routing.
+     - The estimate in *CCCDTA circuit*: dummies 175 um2, shared and own
+       rings, 30% routing and the outer ring counted.
+   * - V3
+     - gm judged with ``z`` driving a current input: Vz sits 0.1 V to 0.25 V
+       above ``vref``, gm falls below 0.1 mS and |Ix| grows to 14 uA to
+       20 uA, so every candidate fails.
+     - medium
+     - The ``z`` chain judges alpha, offset and headroom with ``x`` at
+       ``vref``, the ``x`` chain judges gm with ``z`` through 1 kOhm to
+       ``vref``, and the port table states the valid range of Vz.
+     - The chained runs of the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*: gm 0.16 mS to 0.22 mS with ``x``
+       at the next block's ``p``. The port table states that gm stays within
+       10% for Vz from vref - 25 mV to vref + 34 mV.
+   * - V4
+     - C's folding sinks run 75 mV to 95 mV beyond Vdsat and lose 1.5% to
+       1.7% of gain, and the ``n`` mirror ratio has a sigma of 0.85%, so
+       alpha_n is 0.974 chained at tt -40 C and 0.949 at minus three sigma.
+     - medium
+     - Recover the gain in the sinks or the cascodes, aim for alpha of at
+       least 0.98 at every corner, and judge alpha over the Monte Carlo with
+       the chained load at -40 C.
+     - the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*: alpha_n 0.9842 chained at tt -40 C, and its
+       minus three sigma point in the Monte Carlo table. The Monte Carlo
+       rows of the benches are the next issue's.
 
 Review of the primitives
 ------------------------

@@ -94,7 +94,8 @@ def attempt_row(label, results, mc_results):
 
     def least(key):
         corner = min(singles, key=lambda c: singles[c][key])
-        return f"{singles[corner][key]:.3f} ({LABEL[corner]})"
+        value = singles[corner][key]
+        return f"{value:.1f} ({LABEL[corner]})" if value > 10 else f"{value:.3f} ({LABEL[corner]})"
 
     rin = [singles[c][k] for c in singles for k in ("rin_p", "rin_n")]
     offset = {c: abs(f["iz0"]) + 3 * f["budget"]["sigma_ua"] for c, f in singles.items() if "budget" in f}
@@ -105,8 +106,13 @@ def attempt_row(label, results, mc_results):
             chained[c] = abs(chain["iz0a"]) + 3 * budget_sigma(chain, results["devices"])
     margin = {c: margins({"hr_" + k[3:]: v for k, v in f["margins"].items()}) for c, f in singles.items()}
     worst = min(margin, key=lambda c: margin[c][0])
+    chain_margin = {c: margins(results[f"{kind}:{c}"], exclude=STAGE)
+                    for kind in ("chain_p", "chain_n") for c in singles if f"{kind}:{c}" in results}
+    chain_worst = min(chain_margin, key=lambda c: chain_margin[c][0]) if chain_margin else None
     cells = [label, least("alpha_p"), least("alpha_n"), f"{min(rin):.2f} to {max(rin):.2f}", least("bw_p"),
-             least("bw_n"), f"{margin[worst][0]:.0f} {margin[worst][1]} ({LABEL[worst]})"]
+             least("bw_n"), f"{margin[worst][0]:.0f} {margin[worst][1]} ({LABEL[worst]})",
+             f"{chain_margin[chain_worst][0]:.0f} {chain_margin[chain_worst][1]} ({LABEL[chain_worst]})"
+             if chain_worst else ""]
     if offset:
         c = max(offset, key=offset.get)
         cells.append(f"{offset[c]:.2f} ({LABEL[c]})")
@@ -118,9 +124,11 @@ def attempt_row(label, results, mc_results):
     else:
         cells.append("")
     if mc_results:
-        stats = mc(mc_results, "mc_single")
-        mean, sigma, n = stats["iz"]
-        cells.append(f"{abs(mean) + 3 * sigma:.2f} ({n})")
+        corner = next(key.split(":")[1] for key in mc_results)
+        kind = "mc_chain_n" if any(key.startswith("mc_chain_n:") for key in mc_results) else "mc_single"
+        mean, sigma, n = mc(mc_results, kind)["iz"]
+        load = "chained" if kind == "mc_chain_n" else "standalone"
+        cells.append(f"{abs(mean) + 3 * sigma:.2f} ({LABEL[corner]}, {load}, {n})")
     else:
         cells.append("")
     return cells
@@ -250,7 +258,7 @@ def main(argv=None):
             sigma = singles[corner]["budget"]["sigma_ua"] if kind == "mc_single" else budget(
                 results[f"chain_n:{corner}"], devices)[0]
             rows.append([LABEL[corner], "standalone" if kind == "mc_single" else "z at b's n", n, f"{mi:+.3f}",
-                         f"{si:.3f}", f"{abs(mi) + 3 * si:.2f}", f"{sigma:.3f}", f"{100 * (si / sigma - 1):+.0f}",
+                         f"{si:.3f}", f"{abs(mi) + 3 * si:.2f}", f"{sigma:.3f}", f"{100 * (si / sigma - 1):+.1f}",
                          f"{ma:.4f}", f"{sa:.4f}", f"{ma - 3 * sa:.4f}"])
     if rows:
         text += ["Monte Carlo", "-----------", "",
@@ -270,9 +278,10 @@ def main(argv=None):
         text += ["Recorded attempts", "-----------------", "",
                  "The worst figure of each attempt over the corners it was run at, with that corner. The offset "
                  "columns are |Iz0| + 3 sigma of the budget standalone and with ``z`` at a second block's ``n``, "
-                 "and |mean| + 3 sigma of the 40-sample Monte Carlo at tt 27 C.", "",
+                 "and |mean| + 3 sigma of a 40-sample Monte Carlo (chained where it was run so). The chained margin is block a's "
+                 "with its ``z`` at a second block's input, the transconductor left out.", "",
                  table(["attempt", "alpha_p", "alpha_n", "Rin kOhm", "bw_p MHz", "bw_n MHz", "margin mV",
-                        "offset uA", "chained uA", "MC tt uA"], rows)]
+                        "chained margin mV", "offset uA", "chained uA", "Monte Carlo uA"], rows)]
 
     Path(args.out).write_text("\n".join(text))
     print(f"wrote {args.out}")

@@ -24,6 +24,9 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
 | `stitchcells array --kind nfet --w 0.42 --l 0.15 --fingers 2 --rows ABCD,DCBA` | the same for a device array, where device A has the drain `da` and the gate `ga` unless `--nets A=out/in,B=in/in` names its nets |
 | `stitchcells estimate tests/cases/estimate/two_groups.toml` | prints the layout area of a floorplan of device arrays as the library draws them, with a routing allowance and the block's outer ring, before the layout exists (see below) |
+| `python3 designs/cccdta/make_netlist.py designs/cccdta/devices.toml designs/cccdta/cccdta.spice` | types the block's device table out into its netlist of record, one kit instance per finger (a test holds the committed netlist equal to this output) |
+| `python3 study/cccdta_study.py TABLE.toml [--corners ...] [--kinds ...] [--mc N --mc-corner C --mc-kinds single,chain_n]` | outside CI: the topology study's runs of a device table at the corners, chained, and over the kit's mismatch, into `build/study/NAME/results.json` (see the topology study in `doc/`) |
+| `.venv/bin/python study/report.py designs/cccdta/devices.toml build/study/record/results.json --mc ... --run "..."` | writes the figure tables of the netlist of record, `doc/cccdta_figures.rst`, from those results |
 
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
