@@ -7,7 +7,9 @@ from stitchcells_faults import FaultError, apply_patch, boundaries, build_views,
 
 REPO = Path(__file__).resolve().parents[2]
 FAULTS = REPO / "tests" / "faults"
-# kept under build/ so that the kit crates compile once
+# One target folder per variant, kept under build/ so that the crates compile
+# once. A shared folder rebuilt nothing for the second copy, because cargo's
+# fingerprint lists the first copy's files and found them unchanged.
 TARGET = REPO / "build" / "fault-target"
 
 
@@ -19,7 +21,7 @@ def clean_and_cut(tmp_path_factory):
         folder = tracked_copy(REPO, tmp_path_factory.mktemp(name))
         if patch:
             apply_patch(patch, folder)
-        views[name] = build_views(folder, folder / "views", TARGET)
+        views[name] = build_views(folder, folder / "views", TARGET / name)
     return views
 
 

@@ -30,7 +30,7 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
-The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it with cargo into `build/fault-target`, and requires the GDS of every pair and array, and of no other cell, to differ from a clean build's.
+The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it and a clean copy with cargo, each into a folder of its own under `build/fault-target`, and requires the GDS of every pair and array, and of no other cell, to differ from a clean build's.
 
 ## Layout check
 
