@@ -39,9 +39,10 @@ pulls on the PMOS diode M29 (``vcp``).
 Ports
 -----
 
-Figures from the study run named in *CCCDTA figures of the netlist of record*, and for the pin
+Figures from the study run named in *CCCDTA figures of the netlist of record*, for the pin
 voltages and the range of ``x`` from one ngspice operating point and DC sweep of the netlist of
-record at tt 27 C, tt -40 C and tt 125 C (run on 2026-12-24).
+record at tt 27 C, tt -40 C and tt 125 C, and for the IB1 range, the Ix offset and the least
+capacitance at ``z`` from the circuit review's decks in ``study/review/`` (all run on 2026-12-24).
 
 ======== ========= ====================================================================================
 port     direction function and range
@@ -50,14 +51,17 @@ port     direction function and range
                    (ss -40 C), 1.01 V at tt 27 C
 ``n``    in        current input, Rn as Rp, quiescent voltage as ``p``
 ``z``    out       Iz = alpha_p Ip - alpha_n In, rows hold with ``z`` from 0.84 V to 1.15 V (the inputs
-                   of a second block) and at 0.9 V into 1 kOhm
+                   of a second block) and at 0.9 V into 1 kOhm. A loop from ``x`` into ``n`` with a
+                   capacitor at ``z`` needs at least 1.5 pF at gm = 0.2 mS to stay flat
 ``x``    out       Ix = gm (Vz - Vref) out of the pin, gm 0.16 mS to 0.22 mS with ``x`` from 0.84 V to
                    1.15 V. gm stays within 10% of its value at vref for Vz from vref - 25 mV to
                    vref + 34 mV (tt 27 C: 0.871 V to 0.938 V), so ``x`` is valid within about 25 mV
-                   of ``vref``
+                   of ``vref``. With ``z`` at ``vref``, Ix is -0.82 uA at tt 27 C (-1.10 uA at
+                   tt -40 C), about 4 mV referred to ``z``
 ``vref`` in        reference of the transconductor, 0.9 V, a gate only
 ``ib1``  in        IB1 flows into the pin and into the NMOS diode M7; the pin sits at 0.73 V to
-                   0.77 V, so its source keeps about 1 V of compliance
+                   0.77 V, so its source keeps about 1 V of compliance. The block works for IB1
+                   from about 12 uA to 30 uA (Rp 2.6 kOhm to 1.25 kOhm at tt 27 C)
 ``ib2``  in        IB2 flows into the pin and into the NMOS diode M32 of the tail mirror; the pin sits
                    at 0.60 V to 0.69 V
 ``vdd``  supply    1.8 V, 203 uA to 207 uA with IB1 and IB2 counted

@@ -310,6 +310,73 @@ and the chained cases. Its rows are those of the plan's review record.
        minus three sigma point in the Monte Carlo table. The Monte Carlo
        rows of the benches are the next issue's.
 
+Review of the netlist of record
+-------------------------------
+
+A review of the chosen circuit read only the specification, the plan and the circuit (its
+description and netlist of record), and tested it with decks of its own, which are kept in
+``study/review/`` with their figures. It found no fault at the specification's own bench point
+and no start-up fault (supply ramps of 100 ns to 10 us at tt 27 C, ss -40 C, sf -40 C and ff 125 C).
+Its four cases concern use away from that point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-C1
+     - The transconductor's output offset. With ``z`` and ``x`` at ``vref``, Ix
+       is -0.82 uA at tt 27 C, -1.10 uA at tt -40 C and -1.31 uA at sf -40 C,
+       and |mean| + 3 sigma over 40 mismatch samples is 2.14 uA at 27 C. The
+       pair sees 0.32 V and 0.66 V of Vds, because ``od`` sits at 0.555 V and
+       ``x`` at 0.9 V.
+     - high
+     - None in this issue, because no specification row bounds Ix at zero
+       input. A pair of 40/1 with a load of 8/1 halved the systematic part
+       (-0.46 uA at tt 27 C) but raised the R-C4 peaking from 1.9 dB to
+       2.3 dB, and PMOS cascodes on the load changed it by 0.03 uA. The port
+       table states the offset.
+     - ``study/review/offset.sp`` and ``mc.sh``, run outside CI, and the row
+       ``tests:x_offset`` in the pending list.
+   * - R-C2
+     - IB1 away from 20 uA. The ``n`` folding cascode M11 leaves saturation
+       above about 30 uA (Vds - Vdsat 0.017 V at 30 uA, -0.082 V at 40 uA,
+       tt 27 C), and alpha_n falls to 0.958 at 40 uA (0.929 at sf). Below
+       about 12 uA the class-A input clips at +10 uA. A supply of 1.62 V,
+       which the specification does not name, gives alpha_n of 0.944 at
+       sf 27 C.
+     - high
+     - None in this issue. The headroom of the ``n`` path is set by the
+       mirror's Vsg, and a low-Vt mirror (which the library does not draw)
+       held alpha_n at 0.979 up to 60 uA but took bw_n to 50.1 MHz at
+       tt 125 C. The port table states the IB1 range.
+     - ``study/review/ib1sweep.sp`` and ``supply.sp``, run outside CI, and the
+       row ``tests:ib1_range`` in the pending list.
+   * - R-C3
+     - The stretch row of 1% linearity over +-20 uA. The folding cascode
+       carries IB1 - Ip, so at IB1 = 20 uA the chord at +20 uA is 0.971 and
+       Iz clips at 19.8 uA for +25 uA.
+     - medium
+     - None. The row is a stretch row, printed and never gating, and the plan
+       expected it to stay unmet at alpha near 0.98.
+     - The ``linear_range`` stretch row of the benches, which come with the
+       next issue.
+   * - R-C4
+     - A one-block low-pass (``p`` driven, ``z`` on a capacitor to ``vref``,
+       ``x`` into ``n``) peaks 1.9 dB with 1 pF, 9.0 dB with 0.5 pF, and
+       oscillates at 56 MHz with no capacitor at ``z``. 1.5 pF is needed at
+       gm = 0.2 mS for a flat response.
+     - high
+     - The loop's second poles are the ``n`` mirror (76 MHz at tt 27 C) and
+       ``od`` (217 MHz), both held by the offset and area budgets. The port
+       table states the least capacitance at ``z`` for such a loop.
+     - ``study/review/loop.sp`` and ``loop_tran.sp``, run outside CI, and the
+       row ``tests:loop_peaking`` in the pending list.
+
 Review of the primitives
 ------------------------
 

@@ -1,5 +1,6 @@
 """Run one review deck at a corner, temperature and seed in its own folder."""
 import argparse
+import os
 import pathlib
 import re
 import shutil
@@ -17,6 +18,8 @@ parser.add_argument("--tag", default="")
 args = parser.parse_args()
 
 deck = (HERE / args.deck).read_text()
+# the decks name the project and the kit by placeholders
+deck = deck.replace("{ROOT}", str(HERE.parents[1])).replace("{PDK_ROOT}", os.environ["PDK_ROOT"])
 deck = re.sub(r"(\.lib \S+sky130\.lib\.spice) \w+", r"\1 " + args.corner, deck)
 deck = re.sub(r"^\.temp .*$", ".temp %g" % args.temp, deck, flags=re.M)
 if args.seed is not None:

@@ -1,6 +1,6 @@
 * Current gains against frequency with capacitance at z and at the inputs
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/designs/cccdta/cccdta.spice
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/designs/cccdta/cccdta.spice
 .temp 27
 .param cz=0 cin=0
 

@@ -1,6 +1,6 @@
-* Transconductance and x offset against IB2, IB1 held at 20 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/designs/cccdta/cccdta.spice
+* Transconductance and x offset against IB2, IB1 held at 20 uA, low-Vt load
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/study/review/fix/cccdta_lvtload.spice
 .temp 27
 
 Vdd vdd 0 1.8
@@ -9,7 +9,7 @@ I1 vdd ib1 20u
 I2 vdd ib2 20u
 Vz z 0 0.9
 Vx x vref 0
-Xdut p n z x vref ib1 ib2 vdd 0 cccdta
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtload
 
 .control
 foreach ib 2u 5u 10u 20u 40u 60u 80u 120u

@@ -1,6 +1,6 @@
 * Transconductor transfer with the low-Vt load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/review/fix/cccdta_lvtload.spice
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/study/review/fix/cccdta_lvtload.spice
 .temp 27
 .param vxpin=0.9
 

@@ -1,5 +1,5 @@
 * Source-gate voltage of a diode-connected load candidate at 10 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param wl=4 ll=1
 Vdd vdd 0 1.8

@@ -1,6 +1,6 @@
 * Step response of the one-block low-pass of loop.sp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/designs/cccdta/cccdta.spice
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/designs/cccdta/cccdta.spice
 .temp 27
 .param cz=1p
 

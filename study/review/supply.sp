@@ -1,6 +1,6 @@
-* Gains and offset against the supply voltage, vref held at 0.9 V, low-Vt n-side mirror
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/review/fix/cccdta_lvtmirror.spice
+* Gains and offset against the supply voltage, vref held at 0.9 V
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/designs/cccdta/cccdta.spice
 .temp 27
 
 Vdd vdd 0 1.8
@@ -12,7 +12,7 @@ In 0 n 0
 Rz z zl 1k
 Vzl zl vref 0
 Vx x vref 0
-Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtmirror
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta
 
 .control
 foreach supply 1.55 1.6 1.62 1.65 1.7 1.75 1.8 1.9 1.98

@@ -1,6 +1,6 @@
 * DC transfer curves at the bench conditions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/designs/cccdta/cccdta.spice
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/designs/cccdta/cccdta.spice
 .temp 27
 .param ib1val=20u
 

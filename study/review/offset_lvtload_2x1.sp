@@ -1,6 +1,6 @@
-* Offsets at z and x with the lvtload transconductor load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/review/fix/cccdta_lvtload.spice
+* Offsets at z and x with both inputs open, bench load, 2/1 low-Vt load
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/study/review/fix/cccdta_lvtload_2x1.spice
 .temp 27
 .param vxpin=0.9
 
@@ -11,7 +11,7 @@ I2 vdd ib2 20u
 Rz z zl 1k
 Vzl zl vref 0
 Vx x 0 {vxpin}
-Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtload
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtload_2x1
 
 .control
 op

@@ -1,6 +1,6 @@
-* Gains, input resistance and offset against IB1, IB2 held at 20 uA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/designs/cccdta/cccdta.spice
+* Gains, input resistance and offset against IB1, IB2 held at 20 uA, low-Vt n-side mirror
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/study/review/fix/cccdta_lvtmirror.spice
 .temp 27
 
 Vdd vdd 0 1.8
@@ -12,7 +12,7 @@ In 0 n 0
 Rz z zl 1k
 Vzl zl vref 0
 Vx x vref 0
-Xdut p n z x vref ib1 ib2 vdd 0 cccdta
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtmirror
 
 .control
 foreach ib 4u 6u 8u 10u 12u 15u 20u 25u 30u 40u 50u 60u 80u

@@ -1,6 +1,6 @@
 * Offsets at z and x with both inputs open, bench load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/designs/cccdta/cccdta.spice
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/designs/cccdta/cccdta.spice
 .temp 27
 .param vxpin=0.9
 

@@ -1,6 +1,6 @@
-* First-order low-pass from one block: p driven, z on a capacitor, x fed back into n, variant lvtmirror
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/h7/review/fix/cccdta_lvtmirror.spice
+* First-order low-pass from one block: p driven, z on a capacitor, x fed back into n, variant lvtload_small
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {ROOT}/study/review/fix/cccdta_lvtload_small.spice
 .temp 27
 .param cz=1p
 
@@ -11,7 +11,7 @@ I2 vdd ib2 20u
 Ip 0 p dc 0 ac 1
 Cz z vref {cz}
 Vfb x n 0
-Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtmirror
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta_lvtload_small
 
 .control
 set wr_singlescale

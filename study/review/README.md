@@ -1,10 +1,10 @@
 # Circuit review of the CCCDTA netlist of record
 
-These decks test `designs/cccdta/cccdta.spice` outside the specification benches, at the bench conditions unless a row says otherwise: vdd 1.8 V, vref 0.9 V, IB1 = IB2 = 20 uA into the pins, `z` through 1 kOhm to `vref` and `x` held at `vref`. Every figure below comes from ngspice-45 with the sky130A kit under `/opt/pdk`, run on 2026-12-24 in this folder.
+These decks test `designs/cccdta/cccdta.spice` outside the specification benches, at the bench conditions unless a row says otherwise: vdd 1.8 V, vref 0.9 V, IB1 = IB2 = 20 uA into the pins, `z` through 1 kOhm to `vref` and `x` held at `vref`. Every figure below comes from ngspice-45 with the sky130A kit under `$PDK_ROOT`, run on 2026-12-24 in this folder.
 
 ## Running
 
-`run.py` copies a deck into its own folder under `runs/` (not committed), sets the kit section, the temperature, a mismatch seed and any `.param`, and runs `ngspice -b` with one thread:
+`run.py` copies a deck into its own folder under `runs/` (not committed), puts the project and `$PDK_ROOT` in place of `{ROOT}` and `{PDK_ROOT}`, sets the kit section, the temperature, a mismatch seed and any `.param`, and runs `ngspice -b` with one thread:
 
     python3 run.py ib1sweep.sp --corner sf --temp 27
     python3 run.py xdc.sp --set vxpin=1.15 --tag _vx1.15
