@@ -87,19 +87,30 @@ def margin_lines(path, table, tag):
     return lines
 
 
-def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
-    """One block, z into 1 kOhm to vref, x held at vref."""
-    lines = [
-        "* CCCDTA study, standalone",
-        f".lib {kit_library()} {section}",
-        f".include {netlist}",
-        f".temp {temp}",
-    ]
+def header(title, netlist, section, temp, seed):
+    """Title, kit section, netlist, temperature, mismatch seed and supplies."""
+    lines = [f"* {title}", f".lib {kit_library()} {section}", f".include {netlist}", f".temp {temp}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [
-        "Vdd vdd 0 1.8",
-        "Vref vref 0 0.9",
+    return lines + ["Vdd vdd 0 1.8", "Vref vref 0 0.9"]
+
+
+def bandwidth_lines(source, response, tag):
+    """-3 dB frequency of a response to a unit AC current from a source."""
+    return [
+        f"alter {source} acmag = 1",
+        "ac dec 40 1k 10g",
+        f"let gain_db = db({response})",
+        "meas ac low find gain_db at=1k",
+        "let target = low - 3.0103",
+        "meas ac bw when gain_db=target fall=1",
+        f"echo {tag} = $&bw",
+    ]
+
+
+def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
+    """One block, z into 1 kOhm to vref, x held at vref."""
+    lines = header("CCCDTA study, standalone", netlist, section, temp, seed) + [
         bias("a"),
         "Iip 0 p dc 0",
         "Iin 0 n dc 0",
@@ -177,15 +188,8 @@ def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
 
     # small-signal responses
     for terminal, source in (("p", "iip"), ("n", "iin")):
-        control += [
-            f"alter {source} ac = 1",
-            "ac dec 40 1k 10g",
+        control += bandwidth_lines(source, "i(vzm)", f"ac.bw_{terminal}") + [
             "let gain = abs(i(vzm))",
-            "let gain_db = db(i(vzm))",
-            "meas ac low find gain_db at=1k",
-            "let target = low - 3.0103",
-            "meas ac bw when gain_db=target fall=1",
-            f"echo ac.bw_{terminal} = $&bw",
             f"let rin = abs(v({terminal}))",
             f"meas ac r_{terminal} find rin at=1k",
             f"echo rin.r{terminal} = $&r_{terminal}",
@@ -199,14 +203,7 @@ def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
 
     # pole of each node: -3 dB of its impedance to ground
     for node in poles:
-        control += [
-            f"alter iac_{node} acmag = 1",
-            "ac dec 40 1k 10g",
-            f"let zdb = db(v({pole_node(node)}))",
-            "meas ac z0 find zdb at=1k",
-            "let target = z0 - 3.0103",
-            "meas ac fpole when zdb=target fall=1",
-            f"echo pole.{node} = $&fpole",
+        control += bandwidth_lines(f"iac_{node}", f"v({pole_node(node)})", f"pole.{node}") + [
             f"alter iac_{node} acmag = 0",
             "destroy all",
         ]
@@ -229,17 +226,7 @@ def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
 
 def chain_deck(netlist, table, section, temp, into, probes=False, seed=None):
     """Block a drives block b: z into p or n of b, or x into p of b."""
-    lines = [
-        f"* CCCDTA study, chain into {into}",
-        f".lib {kit_library()} {section}",
-        f".include {netlist}",
-        f".temp {temp}",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [
-        "Vdd vdd 0 1.8",
-        "Vref vref 0 0.9",
+    lines = header(f"CCCDTA study, chain into {into}", netlist, section, temp, seed) + [
         bias("a"),
         bias("b"),
         "Iip 0 pa dc 0",
@@ -307,15 +294,7 @@ def chain_deck(netlist, table, section, temp, into, probes=False, seed=None):
         if seed is not None:
             control += [".endc", ".end"]
             return "\n".join(lines + control) + "\n"
-        control += [
-            "alter iip dc = 0",
-            "alter iip ac = 1",
-            "ac dec 40 1k 10g",
-            "let gain_db = db(i(vzmb))",
-            "meas ac low find gain_db at=1k",
-            "let target = low - 3.0103",
-            "meas ac bw when gain_db=target fall=1",
-            "echo chain.bw = $&bw",
+        control += ["alter iip dc = 0"] + bandwidth_lines("iip", "i(vzmb)", "chain.bw") + [
             "alter iip ac = 0",
             "destroy all",
         ]
