@@ -1,0 +1,16 @@
+* CCCDTA output offset: Iz with both inputs open
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd/2}
+Iib1 vdd ib1 20u
+Iib2 vdd ib2 20u
+Vzm z zl 0
+Rzl zl vref 1k
+Vxm x vref 0
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta
+
+.control
+op
+let iz = i(vzm) * 1e6
+echo iz = $&iz
+.endc
+.end
