@@ -55,8 +55,9 @@ Design review of the plan
      - alpha_n is taken as -(Iz(In) - Iz(0)) / In, and lin_err_pct takes the
        ``n`` side the same way. A unit test feeds the figure code a worked
        case of each sign.
-     - Not built yet. "CCCDTA benches over corners and Monte Carlo, the
-       sizing agreement and the netlist faults".
+     - The ``dc`` bench, and ``test_gains_of_each_sign_by_hand`` in
+       ``python/tests/test_benches.py``, which reads alpha_n = -1.02 and a
+       linearity of 202% from a stand-in of the wrong sign.
    * - D4
      - The planted M22/M23 fault that swaps ``z`` and ``vref`` in the
        ``.subckt`` line, with ``fails = "lvs"``. Netgen reports "Circuits
@@ -68,11 +69,10 @@ Design review of the plan
        the port order. The ``.subckt`` swap then fails ``lvs``, and a second
        fault entry that swaps the gate nets on the two instance lines also
        fails ``lvs``.
-     - Not built yet. The port lists and both fault entries are written at
-       schematic level in "CCCDTA benches over corners and Monte Carlo, the
-       sizing agreement and the netlist faults", and they are judged by
-       ``lvs`` in "CCCDTA layout from primitives: DRC, LVS, extraction and
-       re-simulation".
+     - ``ports`` in the ``[[cell]]`` of ``signoff/cccdta.toml``, and the fault
+       ``m22_m23_ports_swapped``, caught by ``gm/schematic`` in ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*). The
+       fault that swaps the gate nets on the instance lines, and the
+       ``lvs`` half of this one, come with the layout.
    * - D5
      - ``HOME=$(mktemp -d) bash .ci/run`` stops at the first cargo call.
        cargo and rustc are rustup proxies whose toolchains sit in the root
@@ -210,10 +210,9 @@ users connect and simulate the block.
        headroom with ``z``, and then ``x``, driving the ``p`` and ``n`` of a
        second block, and a candidate that misses the limits there is
        rejected. The port table states the input voltages.
-     - The chained runs of the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*: the chain gain is the product of the
-       standalone gains to within 0.02% at every corner, block a keeps at
-       least 76 mV of margin, and the port table states the input voltages.
-       The chained bench rows are the next issue's.
+     - The chained runs of the study (*CCCDTA topology study*), the port table,
+       and the rows ``chain_alpha_p``, ``chain_alpha_n``, ``chain_offset``
+       and ``chain_gm`` in ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*).
    * - R2
      - The SPICE view that the block's Rust description writes
        (``build/spice/cccdta.spice``) is compared with nothing. LVS compares
@@ -253,8 +252,8 @@ and the chained cases. Its rows are those of the plan's review record.
      - high
      - The study holds ``z`` at the next block's input voltage too, and the
        outputs at ``z`` are cascoded.
-     - the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. Chained and standalone Iz0 differ by 0.02 uA at
-       most. The chained offset row of the benches is the next issue's.
+     - The rows ``chain_offset`` (-1.109 uA at three sigma, tt 27 C) and
+       ``chain_offset_corners`` in ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*), and the study's chained runs.
    * - M4
      - The same sizing reaches 1.1 uA to 1.3 uA at three sigma with
        3994 um2 of gate area, several times what the 3000 um2 area row
@@ -295,9 +294,9 @@ and the chained cases. Its rows are those of the plan's review record.
      - The ``z`` chain judges alpha, offset and headroom with ``x`` at
        ``vref``, the ``x`` chain judges gm with ``z`` through 1 kOhm to
        ``vref``, and the port table states the valid range of Vz.
-     - The chained runs of the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*: gm 0.16 mS to 0.22 mS with ``x``
-       at the next block's ``p``. The port table states that gm stays within
-       10% for Vz from vref - 25 mV to vref + 34 mV.
+     - The row ``chain_gm`` (``x`` at a second block's ``p``, ``z`` through
+       1 kOhm to ``vref``) and the ``chain`` bench with ``x`` at ``vref``, in
+       ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*), and the port table's range of Vz.
    * - V4
      - C's folding sinks run 75 mV to 95 mV beyond Vdsat and lose 1.5% to
        1.7% of gain, and the ``n`` mirror ratio has a sigma of 0.85%, so
@@ -306,9 +305,9 @@ and the chained cases. Its rows are those of the plan's review record.
      - Recover the gain in the sinks or the cascodes, aim for alpha of at
        least 0.98 at every corner, and judge alpha over the Monte Carlo with
        the chained load at -40 C.
-     - the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*: alpha_n 0.9842 chained at tt -40 C, and its
-       minus three sigma point in the Monte Carlo table. The Monte Carlo
-       rows of the benches are the next issue's.
+     - The rows ``chain_alpha_p_cold`` and ``chain_alpha_n_cold`` over 40
+       mismatch samples at tt -40 C in ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*): alpha_n reads 0.964 at minus
+       three sigma.
 
 Review of the netlist of record
 -------------------------------
@@ -363,8 +362,8 @@ Its four cases concern use away from that point.
      - medium
      - None. The row is a stretch row, printed and never gating, and the plan
        expected it to stay unmet at alpha near 0.98.
-     - The ``linear_range`` stretch row of the benches, which come with the
-       next issue.
+     - The ``linear_range`` stretch row, missed on the schematic at 3.33% in
+       ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*).
    * - R-C4
      - A one-block low-pass (``p`` driven, ``z`` on a capacitor to ``vref``,
        ``x`` into ``n``) peaks 1.9 dB with 1 pF, 9.0 dB with 0.5 pF, and

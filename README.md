@@ -86,11 +86,15 @@ The Python package `sizing` (`python/sizing/`) reads the small-signal parameters
 | `equations.cascode_transfer(gm, gmbs, gds_load)` | (gm + gmbs)/(gm + gmbs + gds_load), for a common-gate device whose source node has gds_load to ground |
 | `equations.transconductor(gm22, gm23, gm24, gm25)` | beta_1, beta_2 and gm = beta_1 gm22, which is dIx/dVz with `vref` held |
 
-A path gain is the product of its mirror ratios and cascode transfers. For example, an input whose two devices of 400 uS and 200 uS feed paths with gains of 0.98 and 1.01 has alpha = (0.392 + 0.202)/0.6 = 0.99. The package holds nothing specific to the block's device numbers.
+A path gain is the product of its mirror ratios and cascode transfers. For example, an input whose two devices of 400 uS and 200 uS feed paths with gains of 0.98 and 1.01 has alpha = (0.392 + 0.202)/0.6 = 0.99. The package's generic part holds nothing specific to the block's device numbers. `sizing.cccdta.figures(netlist, folder, section, temperature)` applies it to the block's netlist of record at the bench conditions and returns Rp, Rn, alpha_p, alpha_n and gm, and `sizing.agreement.compare` holds those against the benches' figures within 15%.
 
 Every failure of a run raises `OperatingPointError`, and no value is ever returned as zero or left out. This covers a missing `PDK_ROOT` or kit library, an unknown section, a non-zero exit or an error line of ngspice, and the failures that ngspice prints without an error status (an operating point without a solution, a vector that is not available, a write of too many vectors). A missing raw file or vector and a value that is not a finite number fail as well. The equations raise `SizingError`, the base class of `OperatingPointError`, for a gm that is zero, negative or not finite.
 
 The sizing test checks the equations against hand figures, in both orders wherever two devices differ, and checks that each function refuses a gm of 0, -1e-12, NaN and infinity. Its ngspice check biases a two-finger nfet_01v8 diode (w = 1 um, l = 0.5 um per finger) at 10 uA, tt, 27 C, beside two copies whose drains follow the diode and whose gates sit 0.5 mV below and above it. The diode's gm, summed over its fingers, must equal the slope of the copies' drain currents over 1 mV within 2%, so a factor of 2 or a wrong vector fails. Two further runs ask for an instance that does not exist and include a deck with an unknown subcircuit, and both must raise. The test makes three ngspice runs in all.
+
+## Block benches
+
+The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, and chain, chain_mc and chain_x with a second block as the load) are plain ngspice decks that `signoff run signoff/cccdta.toml` runs, and `doc/cccdta_benches.rst` lists their figures and conditions. `python/cccdta_bench.py` runs a bench outside signoff by putting the kit section, a netlist, the temperature and `.param vdd` after its title line. The bench test runs every bench on `tests/cases/linear_cccdta.spice`, a stand-in of controlled sources with figures known by hand, without the kit, and the agreement test runs the sizing code and the dc, rin and gm benches on the netlist of record at tt 27 C.
 
 ## Tools needed
 
