@@ -38,7 +38,8 @@ Design review of the plan
        tt 125 C and a three sigma offset of at most 1.2 uA.
      - *CCCDTA topology study*, attempts 2 and 5 to 6, and the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. bw_n is 62.9 MHz and bw_p
        293 MHz at tt 125 C. The three sigma offset row stays open at -40 C
-       (see the study), and its schematic items are the next issue's.
+       (see the study). The rows' schematic items pass at every corner and with
+       the Monte Carlo in ``signoff run signoff/cccdta.toml`` on commit 91b09b7.
    * - D2
      - The headroom study at tt 125 C. The common-gate device has a Vsd of
        0.111 V against a Vdsat of 0.119 V, so it is in triode, although a
@@ -100,7 +101,8 @@ Design review of the plan
        ``n``-path mirror, so its fault fails ``spec:alpha_n`` alone.
      - The device map in *CCCDTA circuit* and the unused-number lines of
        ``designs/cccdta/cccdta.spice``. M17 is the ``n`` mirror's output. The
-       M17 fault entry is the next issue's.
+       M17 fault ``m17_w_halved`` is caught by ``alpha_n/schematic`` alone in
+       ``signoff run signoff/cccdta.toml`` on commit 91b09b7.
    * - D7
      - A ``[[fault]]`` with ``build = "make"`` applied its patch and then ran
        a whole block sign-off, which planted the faults again. One level
