@@ -36,9 +36,9 @@ Design review of the plan
        kit's mismatch constants and equalises mirror drain voltages. The
        chosen candidate must show bw_p and bw_n of at least 55 MHz at
        tt 125 C and a three sigma offset of at most 1.2 uA.
-     - *CCCDTA topology study*, attempts 2 and 5 to 6, and the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. bw_n is 62.9 MHz and bw_p
-       293 MHz at tt 125 C. The three sigma offset row stays open at -40 C
-       (see the study). The rows' schematic items pass at every corner and with
+     - *CCCDTA topology study*, attempts 2, 3 and 5 to 8, and the study run of the netlist of record of 2026-12-24 (``study/cccdta_study.py`` on ``designs/cccdta/devices.toml`` at the seven corners and ss -40 C, with the 40-sample Monte Carlo at tt 27 C, tt -40 C and ss -40 C), whose tables are *CCCDTA figures of the netlist of record*. bw_n is 62.9 MHz and bw_p
+       293 MHz at tt 125 C. The 1.2 uA target of the three sigma offset is
+       missed at -40 C (1.29 uA chained in the Monte Carlo, see the study). The rows' schematic items pass at every corner and with
        the Monte Carlo in ``signoff run signoff/cccdta.toml`` on commit 91b09b7.
    * - D2
      - The headroom study at tt 125 C. The common-gate device has a Vsd of
