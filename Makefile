@@ -1,7 +1,8 @@
 PYTHON ?= python3
 VENV := .venv
+MC_WORKERS ?= 2
 
-.PHONY: views check signoff test venv
+.PHONY: views check signoff test venv mc
 
 views:
 	rm -rf build/gds build/lef build/spice
@@ -22,6 +23,11 @@ test: views venv
 	$(MAKE) check
 	cargo test --release --locked
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider python/tests
+
+# Outside CI, one ngspice run of ten copies per seed and one folder per worker
+mc: venv
+	$(VENV)/bin/python python/stitchcells_mc.py run --workers $(MC_WORKERS) --out build/mc --label "make mc MC_WORKERS=$(MC_WORKERS)"
+	$(VENV)/bin/python python/stitchcells_mc.py report build/mc/samples.json --out doc/cccdta_mc.rst
 
 venv: $(VENV)/.installed
 

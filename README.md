@@ -19,6 +19,7 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `make signoff` | the main job: builds every view, then runs `signoff run` once on `signoff/prims.toml` and once on `signoff/cccdta.toml` |
 | `make test` | builds every view, then runs `make check`, `cargo test` and the Python tests, with no sign-off |
 | `make check` | the layout check of every sweep cell as `make views` wrote it |
+| `make mc` | outside CI: the 500-sample Monte Carlo of the block's offset Iz at the seven corners of the specification, standalone and chained, in `MC_WORKERS` parallel workers (2 unless set), each running ngspice in a folder of its own under `build/mc/`. It writes the samples to `build/mc/samples.json` and the report `doc/cccdta_mc.rst` (see below) |
 | `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |
 | `stitchcells mirror --kind nfet --w 0.42 --l 0.15 --fingers 2 --ratio 1:2 --order cc` | writes the three views of one mirror under `build/` (or `--out DIR`) and prints its name and area, where the unit needs an even finger count and `--dummies N` sets the dummies at each strip end (1 by default) |
 | `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
@@ -31,6 +32,8 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
 The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it and a clean copy with cargo, each into a folder of its own under `build/fault-target`, and requires the GDS of every pair and array, and of no other cell, to differ from a clean build's.
+
+`make mc` runs `python/stitchcells_mc.py run` and then `python/stitchcells_mc.py report`, which can also rewrite the report from an existing `build/mc/samples.json`. Each ngspice run holds ten copies of the testbench with the kit's mismatch section of the corner and one `.option seed=N`, because the kit draws the mismatch of every transistor instance on its own and `set rndseed` does not make those draws repeat. Sample 10 (N - 1) + c is copy c of seed N, so seeds 1 to 50 give samples 1 to 500. A run that fails or prints a garbled or missing value stops the whole Monte Carlo, and no report is written. The Monte Carlo test checks the statistics by hand and makes three ngspice runs of two copies at tt 27 C: seed 1 twice, which must give the same values, and seed 2, which must give other values, while the two copies of a run must differ.
 
 ## Layout check
 
