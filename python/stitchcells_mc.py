@@ -10,7 +10,7 @@ import statistics
 import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from datetime import date
 from pathlib import Path
 
@@ -48,20 +48,24 @@ def run_key(load, section, temperature):
 
 # Testbench
 
-def copy_lines(load, copy):
-    """One copy of the testbench, where Vz_COPY carries the z current of the block under test."""
-    lines = [
+def block_lines(copy):
+    """The block under test of one copy, with its bias and x held at vref."""
+    return [
         f"Iib1a_{copy} vdd ib1a_{copy} 20u",
         f"Iib2a_{copy} vdd ib2a_{copy} 20u",
         f"Vxa_{copy} xa_{copy} vref 0",
         f"Xa_{copy} pa_{copy} na_{copy} za_{copy} xa_{copy} vref ib1a_{copy} ib2a_{copy} vdd 0 cccdta",
     ]
+
+
+def load_lines(load, copy):
+    """The load on z of one copy, where Vz_COPY carries the z current of the block under test."""
     if load == "standalone":
-        return lines + [f"Vz_{copy} za_{copy} zl_{copy} 0", f"Rz_{copy} zl_{copy} vref 1k"]
+        return [f"Vz_{copy} za_{copy} zl_{copy} 0", f"Rz_{copy} zl_{copy} vref 1k"]
 
     if load != "chained":
         raise MonteCarloError(f"unknown load '{load}'")
-    return lines + [
+    return [
         f"Vz_{copy} za_{copy} link_{copy} 0",
         f"Iib1b_{copy} vdd ib1b_{copy} 20u",
         f"Iib2b_{copy} vdd ib2b_{copy} 20u",
@@ -82,8 +86,13 @@ def deck(load, section, temperature, seed, copies=COPIES, netlist=NETLIST):
         "Vdd vdd 0 1.8",
         "Vref vref 0 0.9",
     ]
+
+    # The kit's draws follow the order of the instances, so every block under test comes before
+    # the second blocks. Copy c of a seed then draws the same block under test for both loads.
     for copy in range(1, copies + 1):
-        lines += copy_lines(load, copy)
+        lines += block_lines(copy)
+    for copy in range(1, copies + 1):
+        lines += load_lines(load, copy)
 
     lines += [".control", "op"]
     for copy in range(1, copies + 1):
@@ -165,7 +174,7 @@ def run(workers, out, seeds=SEEDS):
     with ProcessPoolExecutor(max_workers=workers, initializer=claim_folder, initargs=(queue,)) as pool:
         pending = {pool.submit(job, task) for task in tasks}
         while pending:
-            done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
                 if future.exception() is not None:
                     pool.shutdown(cancel_futures=True)
@@ -226,6 +235,20 @@ def worst_case(rows):
     if not rows:
         raise MonteCarloError("no cases")
     return max(rows, key=lambda row: row["worst"])
+
+
+def load_shift(runs, seeds=SEEDS, copies=COPIES):
+    """Chained minus standalone offset of each sample pair: the least and greatest mean over the
+    corners, and the greatest size of any one difference."""
+    means = []
+    largest = 0.0
+    for section, temperature in CORNERS:
+        standalone = samples(runs, run_key("standalone", section, temperature), seeds, copies)
+        chained = samples(runs, run_key("chained", section, temperature), seeds, copies)
+        differences = [after - before for before, after in zip(standalone, chained)]
+        means.append(statistics.mean(differences))
+        largest = max(largest, max(abs(value) for value in differences))
+    return min(means), max(means), largest
 
 
 def case_rows(runs, seeds=SEEDS, copies=COPIES):
@@ -289,6 +312,15 @@ def verdict_text(rows):
     worst = worst_case(rows)
     sentences.append(f"The worst case is {worst['corner']} {worst['load']}, at {worst['worst']:.2f} uA.")
     return " ".join(sentences)
+
+
+def shift_text(least, greatest, largest):
+    return (
+        f"Copy c of a seed draws the same mismatch for the block under test with either load, so the loads "
+        f"can be compared sample by sample. The chained offset differs from the standalone one by "
+        f"{least:+.3f} uA to {greatest:+.3f} uA on average at the seven corners, and by at most "
+        f"{largest:.3f} uA in any one sample."
+    )
 
 
 def relative(value, reference):
@@ -359,6 +391,8 @@ def report(data):
         "",
         table(header, body),
         verdict_text(rows),
+        "",
+        shift_text(*load_shift(data["runs"], seeds, copies)),
         "",
         comparison_text(rows),
         "",

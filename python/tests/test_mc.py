@@ -31,6 +31,27 @@ def test_samples_in_seed_and_copy_order():
     assert mc.samples(runs, "standalone:tt:27", seeds=2, copies=2) == [0.1, 0.2, 0.3, 0.4]
 
 
+def test_chained_deck_places_every_block_under_test_first(monkeypatch):
+    monkeypatch.setattr(mc, "kit_library", lambda: "sky130.lib.spice")
+    lines = mc.deck("chained", "tt", 27, 1, copies=3).splitlines()
+    blocks = [line.split()[0] for line in lines if line.startswith("X")]
+    assert blocks == ["Xa_1", "Xa_2", "Xa_3", "Xb_1", "Xb_2", "Xb_3"]
+    assert ".option seed=1" in lines
+    assert ".lib sky130.lib.spice tt_mm" in lines
+
+
+def test_load_shift_by_hand():
+    runs = {}
+    for section, temperature in mc.CORNERS:
+        runs[mc.run_key("standalone", section, temperature)] = {"1": [0.1, -0.2]}
+        runs[mc.run_key("chained", section, temperature)] = {"1": [0.09, -0.21]}
+    runs["chained:tt:-40"] = {"1": [0.04, -0.2]}
+    least, greatest, largest = mc.load_shift(runs, seeds=1, copies=2)
+    assert least == pytest.approx(-0.03)
+    assert greatest == pytest.approx(-0.01)
+    assert largest == pytest.approx(0.06)
+
+
 def test_worst_case_in_both_orders():
     wide = {"corner": "tt -40 C", "load": "chained", "worst": 1.31}
     narrow = {"corner": "tt 27 C", "load": "standalone", "worst": 1.09}
