@@ -188,7 +188,7 @@ def run(workers, out, seeds=SEEDS):
 # Statistics
 
 def samples(runs, key, seeds=SEEDS, copies=COPIES):
-    """Sample 10 (N - 1) + c is copy c of seed N, and every one must be there."""
+    """Samples in order, where copy c of seed N is sample copies (N - 1) + c and none may be missing."""
     by_seed = runs.get(key)
     if not isinstance(by_seed, dict):
         raise MonteCarloError(f"{key}: no runs")
