@@ -2,10 +2,9 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from stitchcells_sim import SPICEINIT, SimulationError, check_log, kit_library
+from stitchcells_sim import SimulationError, kit_library, run_ngspice
 
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -49,18 +48,4 @@ def parse_figures(output, names):
 
 def run_bench(text, folder, names):
     """Run a deck's text in its own folder and return the values printed under each name."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-    try:
-        completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                   capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    output = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(output)
-    if completed.returncode != 0:
-        raise SimulationError(f"ngspice exited with {completed.returncode} in {folder}")
-    check_log(output)
-    return parse_figures(output, names)
+    return parse_figures(run_ngspice(text, folder), names)

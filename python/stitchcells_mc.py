@@ -7,14 +7,13 @@ import math
 import multiprocessing
 import shutil
 import statistics
-import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from datetime import date
 from pathlib import Path
 
-from stitchcells_sim import SPICEINIT, SimulationError, check_log, kit_library, parse_results
+from stitchcells_sim import SimulationError, check_log, kit_library, parse_results, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "designs" / "cccdta" / "cccdta.spice"
@@ -114,29 +113,14 @@ def read_samples(output, copies):
 
 def run_deck(text, folder, name, copies):
     """Run one deck in a worker's folder, keeping the deck and its log beside the others."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
     try:
-        completed = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"],
-            cwd=folder,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-        )
-    except FileNotFoundError:
-        raise MonteCarloError("ngspice is not on PATH") from None
-    output = completed.stdout + completed.stderr
-    (folder / f"{name}.log").write_text(output)
-
-    if completed.returncode != 0:
-        raise MonteCarloError(f"ngspice exited with {completed.returncode} on {folder / name}.sp")
+        output = run_ngspice(text, folder, name)
+    except SimulationError as error:
+        raise MonteCarloError(str(error)) from None
     try:
         return read_samples(output, copies)
     except MonteCarloError as error:
-        raise MonteCarloError(f"{folder / name}.sp: {error}") from None
+        raise MonteCarloError(f"{Path(folder) / name}.sp: {error}") from None
 
 
 # Workers

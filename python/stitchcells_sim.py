@@ -67,17 +67,22 @@ def parse_results(output, names):
     return values
 
 
-def run_deck(deck, folder, names):
-    """Run one deck in its own folder and return the named results."""
+def run_ngspice(deck, folder, name="deck"):
+    """Run one deck as NAME.sp in its folder and return what ngspice printed.
+
+    The log is kept beside the deck, as NAME.log, or ngspice.log for the
+    default name. A missing ngspice, a non-zero exit and an
+    error line each raise SimulationError.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
 
-    # No time-out, because the op analysis is bounded by ngspice's own iteration counts
+    # No time-out, because the analyses are bounded by ngspice's own iteration counts
     try:
         completed = subprocess.run(
-            ["ngspice", "-b", "deck.sp"],
+            ["ngspice", "-b", f"{name}.sp"],
             cwd=folder,
             stdin=subprocess.DEVNULL,
             capture_output=True,
@@ -86,9 +91,14 @@ def run_deck(deck, folder, names):
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     output = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(output)
+    (folder / ("ngspice.log" if name == "deck" else f"{name}.log")).write_text(output)
 
     if completed.returncode != 0:
-        raise SimulationError(f"ngspice exited with {completed.returncode} in {folder}:\n{output}")
+        raise SimulationError(f"ngspice exited with {completed.returncode} on {folder / name}.sp:\n{output}")
     check_log(output)
-    return parse_results(output, names)
+    return output
+
+
+def run_deck(deck, folder, names):
+    """Run one deck in its own folder and return the named results."""
+    return parse_results(run_ngspice(deck, folder), names)
