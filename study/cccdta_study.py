@@ -108,6 +108,21 @@ def bandwidth_lines(source, response, tag):
     ]
 
 
+def probe_lines(table, current):
+    """Iz in uA at rest and with each device's gate probe moved by 1 mV, for the budget."""
+    lines = ["op", f"let s_ = 1e6*{current}", "echo sens0 = $&s_"]
+    for name in table["device"]:
+        probe = f"vprobe_{name.lower()}"
+        lines += [
+            f"alter v.xa.{probe} dc = 1m",
+            "op",
+            f"let s_ = 1e6*{current}",
+            f"echo sens.{name} = $&s_",
+            f"alter v.xa.{probe} dc = 0",
+        ]
+    return lines
+
+
 def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
     """One block, z into 1 kOhm to vref, x held at vref."""
     lines = header("CCCDTA study, standalone", netlist, section, temp, seed) + [
@@ -209,16 +224,7 @@ def standalone_deck(netlist, table, section, temp, seed=None, probes=False):
         ]
 
     if probes:
-        control += ["op", "let s_ = 1e6*i(vzm)", "echo sens0 = $&s_"]
-        for name in table["device"]:
-            probe = f"vprobe_{name.lower()}"
-            control += [
-                f"alter v.xa.{probe} dc = 1m",
-                "op",
-                "let s_ = 1e6*i(vzm)",
-                f"echo sens.{name} = $&s_",
-                f"alter v.xa.{probe} dc = 0",
-            ]
+        control += probe_lines(table, "i(vzm)")
 
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -299,16 +305,7 @@ def chain_deck(netlist, table, section, temp, into, probes=False, seed=None):
             "destroy all",
         ]
         if probes:
-            control += ["op", "let s_ = 1e6*i(vza)", "echo sens0 = $&s_"]
-            for name in table["device"]:
-                probe = f"vprobe_{name.lower()}"
-                control += [
-                    f"alter v.xa.{probe} dc = 1m",
-                    "op",
-                    "let s_ = 1e6*i(vza)",
-                    f"echo sens.{name} = $&s_",
-                    f"alter v.xa.{probe} dc = 0",
-                ]
+            control += probe_lines(table, "i(vza)")
     else:
         for value in (-1e-6, 1e-6):
             control += [

@@ -1,13 +1,10 @@
 import sys
 
+from rowlines import read_rows
+
 for path in sys.argv[1:]:
     print("==", path)
-    rows = {}
-    for line in open(path):
-        if line.startswith("row "):
-            fields = line.split()[1:]
-            values = dict(zip(fields[0::2], fields[1::2]))
-            rows.setdefault(values["ib1"], {}).update(values)
+    rows = read_rows(path, "ib1")
     print("IB1    alpha_p-  alpha_p+  alpha_n-  alpha_n+  Rp kOhm  Iz(0) uA")
     for ib1, values in rows.items():
         print("%-5s  %.4f    %.4f    %.4f    %.4f    %.3f    %+.3f" % (
