@@ -111,7 +111,8 @@ fn draw(args: &[String]) -> Result<String, String> {
             let options = Options::parse(rest, &["out", "kit"])?;
             let out = options.out();
             let mut report = String::new();
-            for cell in sweep::cells() {
+            let block = crate::blocks::cccdta::cell()?;
+            for cell in sweep::cells().into_iter().chain([block]) {
                 write_views(&cell, &out).map_err(|e| e.to_string())?;
                 report.push_str(&format!("{:<28} {:>9.3} um2\n", cell.name, cell.area_um2()));
             }

@@ -12,7 +12,7 @@ use gds21::{GdsElement, GdsLibrary};
 use crate::geom::{Nm, Rect};
 use crate::tech::{Layer, Purpose};
 
-const LAYERS: [Layer; 15] = [
+const LAYERS: [Layer; 19] = [
     Layer::Nwell,
     Layer::Diff,
     Layer::Tap,
@@ -28,6 +28,10 @@ const LAYERS: [Layer; 15] = [
     Layer::Met2,
     Layer::Via2,
     Layer::Met3,
+    Layer::Via3,
+    Layer::Met4,
+    Layer::Via4,
+    Layer::Met5,
 ];
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -132,7 +136,7 @@ pub fn read_gds(path: &Path) -> Result<Layout, String> {
 fn is_conductor(layer: Layer) -> bool {
     matches!(
         layer,
-        Layer::Tap | Layer::Poly | Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3
+        Layer::Tap | Layer::Poly | Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4 | Layer::Met5
     )
 }
 
@@ -143,6 +147,8 @@ fn cut_joins(layer: Layer) -> Option<(&'static [Layer], Layer)> {
         Layer::Mcon => Some((&[Layer::Li], Layer::Met1)),
         Layer::Via1 => Some((&[Layer::Met1], Layer::Met2)),
         Layer::Via2 => Some((&[Layer::Met2], Layer::Met3)),
+        Layer::Via3 => Some((&[Layer::Met3], Layer::Met4)),
+        Layer::Via4 => Some((&[Layer::Met4], Layer::Met5)),
         _ => None,
     }
 }

@@ -1,6 +1,7 @@
 //! stitchcells: SKY130 layout primitives and the CCCDTA built from them.
 //! Each cell is one typed description that writes its SPICE, GDS and LEF.
 
+pub mod blocks;
 pub mod cell;
 pub mod cli;
 pub mod connect;

@@ -1,4 +1,4 @@
-//! Straight straps on metal 1 to metal 3, and the vias that join them.
+//! Straight straps on metal 1 to metal 5, and the vias that join them.
 //!
 //! Composite cells route by hand-planned tracks: horizontal straps, vertical
 //! stubs and one via (or a stack of two) where a net changes layer. Every
@@ -21,7 +21,8 @@ pub fn landing_width(metal: Layer) -> Nm {
     match metal {
         Layer::Met1 => VIA1 + 2 * MET1_ENC_VIA1,
         Layer::Met2 => (VIA1 + 2 * MET2_ENC_VIA1).max(VIA2 + 2 * MET2_ENC_VIA2),
-        Layer::Met3 => (VIA2 + 2 * MET3_ENC_VIA2).max(MET3_WIDTH),
+        Layer::Met3 => (VIA2 + 2 * MET3_ENC_VIA2).max(VIA3 + 2 * MET3_ENC_VIA3).max(MET3_WIDTH),
+        Layer::Met4 => (VIA3 + 2 * MET4_ENC_VIA3).max(MET4_WIDTH),
         other => panic!("{other:?} is not a routing metal"),
     }
 }
@@ -51,7 +52,21 @@ fn level(lower: Layer) -> (Layer, Layer, Nm, (Nm, Nm), (Nm, Nm)) {
             Layer::Met3,
             VIA2,
             (MET2_ENC_VIA2, MET2_ENC_VIA2_END),
-            (MET3_ENC_VIA2, MET3_ENC_VIA2),
+            (MET3_ENC_VIA2, MET3_ENC_VIA2_END),
+        ),
+        Layer::Met3 => (
+            Layer::Via3,
+            Layer::Met4,
+            VIA3,
+            (MET3_ENC_VIA3, MET3_ENC_VIA3_END),
+            (MET4_ENC_VIA3, MET4_ENC_VIA3),
+        ),
+        Layer::Met4 => (
+            Layer::Via4,
+            Layer::Met5,
+            VIA4,
+            (MET4_ENC_VIA4, MET4_ENC_VIA4),
+            (MET5_ENC_VIA4, MET5_ENC_VIA4),
         ),
         other => panic!("no via above {other:?} in the routing module"),
     }

@@ -58,6 +58,10 @@ pub enum Layer {
     Met2,
     Via2,
     Met3,
+    Via3,
+    Met4,
+    Via4,
+    Met5,
 }
 
 /// Label and pin purposes of the metal layers
@@ -86,6 +90,10 @@ impl Layer {
             Layer::Met2 => (69, 20),
             Layer::Via2 => (69, 44),
             Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
+            Layer::Via4 => (71, 44),
+            Layer::Met5 => (72, 20),
         };
         match purpose {
             Purpose::Drawing => (layer, drawing),
@@ -101,6 +109,8 @@ impl Layer {
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
             Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
+            Layer::Met5 => Some("met5"),
             _ => None,
         }
     }
@@ -172,6 +182,7 @@ pub const MET2_WIDTH: Nm = 140; // m2.1
 pub const MET2_SPACE: Nm = 140; // m2.2
 pub const MET2_ENC_VIA1: Nm = 55; // m2.4
 pub const MET2_ENC_VIA1_END: Nm = 85; // m2.5
+pub const MET2_AREA_MIN: i64 = 67_600; // m2.6, nm2
 pub const VIA2: Nm = 200; // via2.1a
 pub const VIA2_SPACE: Nm = 200; // via2.2
 pub const MET2_ENC_VIA2: Nm = 40; // via2.4
@@ -179,3 +190,22 @@ pub const MET2_ENC_VIA2_END: Nm = 85; // via2.5
 pub const MET3_WIDTH: Nm = 300; // m3.1
 pub const MET3_SPACE: Nm = 300; // m3.2
 pub const MET3_ENC_VIA2: Nm = 65; // m3.4
+pub const MET3_ENC_VIA2_END: Nm = 65; // m3.4, all round
+pub const MET3_AREA_MIN: i64 = 240_000; // m3.6, nm2
+
+// via3, metal 4, via4 and metal 5
+pub const VIA3: Nm = 200; // via3.1
+pub const VIA3_SPACE: Nm = 200; // via3.2
+pub const MET3_ENC_VIA3: Nm = 60; // via3.4
+pub const MET3_ENC_VIA3_END: Nm = 90; // via3.5
+pub const MET4_WIDTH: Nm = 300; // m4.1
+pub const MET4_SPACE: Nm = 300; // m4.2
+pub const MET4_ENC_VIA3: Nm = 65; // m4.3
+pub const MET4_AREA_MIN: i64 = 240_000; // m4.4a, nm2
+pub const VIA4: Nm = 800; // via4.1
+pub const VIA4_SPACE: Nm = 800; // via4.2
+pub const MET4_ENC_VIA4: Nm = 190; // via4.4
+pub const MET5_WIDTH: Nm = 1600; // m5.1
+pub const MET5_SPACE: Nm = 1600; // m5.2
+pub const MET5_ENC_VIA4: Nm = 310; // m5.3
+pub const MET5_AREA_MIN: i64 = 4_000_000; // m5.4, nm2

@@ -27,22 +27,23 @@ def clean_and_cut(tmp_path_factory):
 
 def test_every_fault_patch_says_what_it_is_and_applies(tmp_path):
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 6
+    assert len(patches) == 10
     for patch in patches:
         apply_patch(patch, tracked_copy(REPO, tmp_path / patch.stem))
 
 
-def test_poly_spacing_cut_moves_the_pairs_and_arrays(clean_and_cut):
+def test_poly_spacing_cut_moves_the_pairs_arrays_and_block(clean_and_cut):
     clean, cut = clean_and_cut["clean"], clean_and_cut["cut"]
     moved = sorted(
         path.stem for path in clean.glob("*.gds")
         if boundaries(path) != boundaries(cut / path.name)
     )
-    pairs_and_arrays = sorted(
-        path.stem for path in clean.glob("*.gds") if path.stem.startswith(("pair_", "array_"))
+    # the block is drawn from arrays too
+    drawn_from_arrays = sorted(
+        path.stem for path in clean.glob("*.gds") if path.stem.startswith(("pair_", "array_", "cccdta"))
     )
-    assert moved == pairs_and_arrays
-    assert len(moved) == 6
+    assert moved == drawn_from_arrays
+    assert len(moved) == 7
 
 
 def test_a_patch_without_its_header_is_refused(tmp_path):

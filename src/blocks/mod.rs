@@ -1,0 +1,4 @@
+//! Blocks built from the primitives.
+
+pub mod cccdta;
+pub mod wire;
