@@ -1,0 +1,107 @@
+CCCDTA layout
+=============
+
+The block is drawn by ``src/blocks/cccdta.rs`` from the library's device
+arrays. Every group of devices that shares a source is one ``DeviceArray``
+with one dummy at each strip end, and the arrays of one body are placed side
+by side in a tile inside the guard ring of their kind. Tiles stand in four
+rows inside one p-tap ring around the whole block. The layout declares its own
+devices and nets, so LVS compares it with the netlist of record as a second
+description of the circuit.
+
+Groups and tiles
+----------------
+
+Rows are listed from the bottom of the block up. Sizes are those of the tile
+with its rings, as drawn by ``make views``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tile (ring net)
+     - arrays and their order
+     - size (um)
+   * - 1
+     - IB1 sinks (vss)
+     - M14 (A), M15 (B), M7 (C), M9 (D), M30 (E), rows ``AAABBBBA`` and
+       ``DBBCCAAE`` of 6.15/3.5 units
+     - 40.23 x 15.50
+   * - 1
+     - transconductor (vss)
+     - M32/M31 ``AB`` of 10/1 x 2, pair M22/M23 ``AB`` of 10/0.5 x 2
+     - 14.88 x 12.56
+   * - 2
+     - folded cascodes (vss)
+     - M12 ``AAAA`` and M11 ``AAAA`` of 5/0.5 x 2
+     - 18.12 x 7.02
+   * - 2
+     - p common gate (p)
+     - M3/M6 ``ABBAABBA`` of 5/0.5 x 2
+     - 16.86 x 8.31
+   * - 2
+     - n common gate (n)
+     - M2/M5 ``ABBAABBA`` of 5/0.5 x 2
+     - 16.86 x 8.31
+   * - 3
+     - n mirror (vdd)
+     - M16/M17 ``ABBA`` of 5.75/1.85 x 2
+     - 24.12 x 9.09
+   * - 3
+     - M26 cascode (m16d), M20 cascode (m17d)
+     - ``AA`` of 5/0.5 x 2 each
+     - 7.50 x 8.31 each
+   * - 3
+     - NMOS cascode bias (vss)
+     - M28 of 0.8/2
+     - 8.46 x 2.82
+   * - 4
+     - PMOS bias (vdd)
+     - M10 (C), M1 (A), M4 (B), M27 (D) in ``CAABBAABBD`` of 5.6/3.35,
+       M29 of 1.1/1, load M24/M25 ``AB`` of 4/1
+     - 57.14 x 8.91
+
+The pairs whose mismatch reaches ``z`` share one array and one centroid: M14
+with M15, M1 with M4, and M16 with M17. M7, M9 and M30 sit in the sink array
+at the row ends, where their errors move all sinks together and cancel at
+``z``. A pfet tile has an n-tap ring on its body net inside a p-tap ring on
+``vss``, so the common-gate devices keep their wells at their sources (``p``
+and ``n``) and the two cascodes at ``m16d`` and ``m17d``.
+
+Where a source is the body of its tile (``vdd``, ``p``, ``n``, ``m16d``,
+``m17d`` and ``vss`` of the sinks, the tail and M28), its metal 1 strap runs
+on to the ring. Every p-tap ring is joined to its neighbours and to the outer
+ring on metal 1 across the 0.4 um gaps between tiles, so the rings and the
+sink sources form one ``vss`` net in metal as well as through the substrate.
+
+Wiring
+------
+
+Nothing below metal 4 crosses a ring. Each net rises from its tracks inside
+the tiles, through a via stack at one point of each track, to vertical metal
+4 columns over the tiles. Tracks whose spans share an x take one column, and
+the columns of a net that share none are joined by one horizontal metal 5
+trunk. The router in ``src/blocks/wire.rs`` tries each net in turn, the nets
+with most tracks first, and places a stack, column or trunk only where it
+keeps its layer's spacing to every shape of another net already drawn. In
+the block as drawn, eleven nets take a trunk.
+
+Ports are labelled in the top cell on the trunk or column of their net, and
+``vss`` on the bottom side of the outer ring. A user reaches every port on
+metal 4 or metal 5 from above the block, and must not run other wiring on
+those layers over it.
+
+Area and results
+----------------
+
+The block measures 59.02 um by 44.89 um, 2649 um2 with the outer ring, against
+3000 um2 for the specification's row and 1500 um2 for its stretch row. The
+gates take 828 um2 of it. The estimate before the layout gave 2734 um2.
+
+``signoff run signoff/cccdta.toml`` on the commit that added the layout
+(2026-12-24) passed DRC in KLayout and Magic, LVS, extraction and every row on
+the extracted netlist at the seven corners and over the 40-sample Monte Carlo.
+Extraction lowered bw_n at tt 125 C from 62.9 MHz to 56.3 MHz and bw_p from
+293 MHz to 157 MHz. The offset over mismatch reads 1.22 uA at three sigma
+standalone and 1.21 uA chained, above the schematic's 1.10 uA and inside the
+1.5 uA limit.
