@@ -8,9 +8,10 @@ views:
 	rm -rf build/gds build/lef build/spice
 	cargo run --release --locked --bin stitchcells -- build
 
-# Guard rings and end dummies of every sweep cell, as built by views
+# Guard rings and end dummies of every sweep cell and of the block, as built by views
 check:
 	cargo run --release --locked --bin stitchcells -- check --sweep build/gds
+	cargo run --release --locked --bin stitchcells -- check build/gds/cccdta.gds
 
 # Both configurations are judged even when the first one fails
 signoff: views

@@ -70,10 +70,14 @@ Design review of the plan
        the port order. The ``.subckt`` swap then fails ``lvs``, and a second
        fault entry that swaps the gate nets on the two instance lines also
        fails ``lvs``.
-     - ``ports`` in the ``[[cell]]`` of ``signoff/cccdta.toml``, and the fault
-       ``m22_m23_ports_swapped``, caught by ``gm/schematic`` in ``signoff run signoff/cccdta.toml`` on commit 91b09b7 (2026-12-24, *CCCDTA benches*). The
-       fault that swaps the gate nets on the instance lines, and the
-       ``lvs`` half of this one, come with the layout.
+     - ``ports`` in the ``[[cell]]`` of ``signoff/cccdta.toml`` and its two
+       fault entries, in ``signoff run signoff/cccdta.toml`` on the commit of
+       "CCCDTA layout from primitives: DRC, LVS, extraction and
+       re-simulation" (2026-12-24). There ``m22_m23_ports_swapped`` is caught
+       by ``lvs`` (the port order check reads the swapped ``.subckt`` line),
+       and ``m22_m23_gates_swapped`` by ``lvs`` (M22 and M23 wired differently
+       in the layout). Before the layout, the ``.subckt`` swap was caught by
+       ``gm/schematic`` on commit 91b09b7 (*CCCDTA benches*).
    * - D5
      - ``HOME=$(mktemp -d) bash .ci/run`` stops at the first cargo call.
        cargo and rustc are rustup proxies whose toolchains sit in the root
@@ -146,11 +150,14 @@ Design review of the plan
        array, with the geometry test and the layout check", where the poly
        spacing cut to 0.205 um failed ``drc`` and the second device's gates
        drawn at 0.155 um against 0.15 um failed ``lvs``. The test
-       ``test_poly_spacing_cut_moves_the_pairs_and_arrays`` builds the
-       patched copy and finds the GDS of all six pairs and arrays changed,
-       and of no other cell. The mirror-L fault on the block comes with
-       "CCCDTA layout from primitives: DRC, LVS, extraction and
-       re-simulation".
+       ``test_poly_spacing_cut_moves_the_pairs_arrays_and_block`` builds the
+       patched copy and finds the GDS of the six pairs and arrays and of the
+       block changed, and of no other cell. On the block, the fault ``block_mirror_l`` draws
+       the n-side mirror M16/M17 at L = 1.87 um against 1.85 um (20 nm, the
+       smallest 5 nm step above 1% at that length) and is caught by ``lvs``
+       in ``signoff run signoff/cccdta.toml`` on the commit of "CCCDTA layout
+       from primitives: DRC, LVS, extraction and re-simulation"
+       (2026-12-24).
    * - D10
      - tt -40 C with IB2 taken from an NMOS mirror, as the bias block will
        supply it. The tail sits at 0.10 V to 0.20 V, where a real mirror

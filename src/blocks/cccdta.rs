@@ -81,7 +81,7 @@ fn groups() -> Vec<Group> {
             "bias_",
             array(
                 bias,
-                &["CAABBAABBD"],
+                &["CAABBBBAAD"],
                 &[('A', "n", "gpb"), ('B', "p", "gpb"), ('C', "gpb", "gpb"), ('D', "vcn", "gpb")],
             ),
             "vdd",
@@ -117,7 +117,7 @@ fn groups() -> Vec<Group> {
         // the IB2 diode M32
         group(
             "pair_",
-            array(unit(Nfet, 10_000, 500, 2), &["AB"], &[('A', "od", "z"), ('B', "x", "vref")]),
+            array(unit(Nfet, 10_000, 500, 1), &["ABBA"], &[('A', "od", "z"), ('B', "x", "vref")]),
             "tail",
         ),
         group(
@@ -127,7 +127,7 @@ fn groups() -> Vec<Group> {
         ),
         group(
             "tail_",
-            array(unit(Nfet, 10_000, 1000, 2), &["AB"], &[('A', "ib2", "ib2"), ('B', "tail", "ib2")]),
+            array(unit(Nfet, 10_000, 1000, 1), &["ABBA"], &[('A', "ib2", "ib2"), ('B', "tail", "ib2")]),
             "vss",
         ),
     ]
@@ -389,6 +389,67 @@ pub fn cell() -> Result<Cell, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Mean unit position of each device and its units in each row agree
+    fn shares_centroid(array: &DeviceArray, a: char, b: char) -> bool {
+        let spread = |letter: char| {
+            let units = array.unit_positions(letter);
+            let sum: usize = units.iter().map(|&(_, i)| i).sum();
+            let per_row: Vec<usize> = (0..array.rows.len())
+                .map(|r| units.iter().filter(|&&(row, _)| row == r).count())
+                .collect();
+            (units.len(), sum, per_row)
+        };
+        let (count_a, sum_a, rows_a) = spread(a);
+        let (count_b, sum_b, rows_b) = spread(b);
+        count_a > 0
+            && count_b > 0
+            && sum_a * count_b == sum_b * count_a
+            && rows_a.iter().zip(&rows_b).all(|(x, y)| x * count_b == y * count_a)
+    }
+
+    #[test]
+    fn matched_devices_share_a_centroid() {
+        let all = groups();
+        for prefix in ["sinks_", "bias_", "mirror_", "pair_", "tail_"] {
+            let group = all.iter().find(|g| g.prefix == prefix).unwrap();
+            assert!(shares_centroid(&group.array, 'A', 'B'), "{prefix}");
+            assert!(group.array.unbroken(), "{prefix} breaks a row");
+        }
+    }
+
+    #[test]
+    fn a_centroid_apart_is_seen_in_both_orders() {
+        let unit = unit(MosKind::Nfet, 1000, 500, 2);
+        for rows in [["AABB"], ["BBAA"]] {
+            let apart = array(unit, &rows, &[('A', "x", "y"), ('B', "z", "y")]);
+            assert!(!shares_centroid(&apart, 'A', 'B'));
+            assert!(!shares_centroid(&apart, 'B', 'A'));
+        }
+        let shared = array(unit, &["ABBA"], &[('A', "x", "y"), ('B', "z", "y")]);
+        assert!(shares_centroid(&shared, 'B', 'A'));
+    }
+
+    #[test]
+    fn block_has_its_ports_in_order_each_on_metal() {
+        let block = cell().unwrap();
+        assert_eq!(block.ports, PORTS.map(String::from).to_vec());
+        for port in PORTS {
+            let pin = block.pins.iter().find(|p| p.net == port).unwrap();
+            assert!(pin.layer.is_metal() && pin.layer != Layer::Li, "{port}");
+        }
+        assert!(block.area_um2() <= 3000.0, "{}", block.area_um2());
+    }
+
+    #[test]
+    fn every_group_is_placed_once() {
+        let all = groups();
+        let placed: Vec<&str> = floorplan().iter().flatten().flat_map(|t| t.cores.iter().copied()).collect();
+        for group in &all {
+            assert_eq!(placed.iter().filter(|p| **p == group.prefix).count(), 1, "{}", group.prefix);
+        }
+        assert_eq!(placed.len(), all.len());
+    }
 
     #[test]
     fn joins_cross_only_short_gaps_between_facing_sides() {

@@ -31,7 +31,7 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
-The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it and a clean copy with cargo, each into a folder of its own under `build/fault-target`, and requires the GDS of every pair and array, and of no other cell, to differ from a clean build's.
+The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it and a clean copy with cargo, each into a folder of its own under `build/fault-target`, and requires the GDS of every pair and array and of the block, and of no other cell, to differ from a clean build's.
 
 `make mc` runs `python/stitchcells_mc.py run` and then `python/stitchcells_mc.py report`, which can also rewrite the report from an existing `build/mc/samples.json`. Each ngspice run holds ten copies of the testbench with the kit's mismatch section of the corner and one `.option seed=N`, because the kit draws the mismatch of every transistor instance on its own and `set rndseed` does not make those draws repeat. Sample 10 (N - 1) + c is copy c of seed N, so seeds 1 to 50 give samples 1 to 500. The kit's draws follow the order of the instances, and the chained deck places the ten blocks under test before the ten second blocks, so sample s draws the same block under test for both loads. A run that fails or prints a garbled or missing value stops the whole Monte Carlo, and no report is written. The Monte Carlo test checks the statistics by hand and makes three ngspice runs of two copies at tt 27 C: seed 1 twice, which must give the same values, and seed 2, which must give other values, while the two copies of a run must differ.
 
@@ -98,6 +98,10 @@ The sizing test checks the equations against hand figures, in both orders wherev
 ## Block benches
 
 The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, and chain, chain_mc and chain_x with a second block as the load) are plain ngspice decks that `signoff run signoff/cccdta.toml` runs, and `doc/cccdta_benches.rst` lists their figures and conditions. `python/cccdta_bench.py` runs a bench outside signoff by putting the kit section, a netlist, the temperature and `.param vdd` after its title line. The bench test runs every bench on `tests/cases/linear_cccdta.spice`, a stand-in of controlled sources with figures known by hand, without the kit, and the agreement test runs the sizing code and the dc, rin and gm benches on the netlist of record at tt 27 C.
+
+## Block layout
+
+`make views` also draws the block, `cccdta`, from the library's device arrays (`src/blocks/cccdta.rs`) and writes its GDS, LEF and SPICE view beside the sweep's. Its LEF is committed as `lef/cccdta.lef`, and `signoff run signoff/cccdta.toml` fails when the rebuilt one differs, so a change that moves the layout commits the new LEF with it (`cp build/lef/cccdta.lef lef/`). The ports are labelled on metal 4 or metal 5 over the block, and `vss` on the outer ring. `make check` runs the layout check on the block too. The floorplan, the wiring and the block's figures after extraction are described in `doc/cccdta_layout.rst`.
 
 ## Tools needed
 
