@@ -233,9 +233,9 @@ users connect and simulate the block.
      - ``make test`` compares the emitted ``cccdta`` SPICE view with the
        netlist of record in Netgen, device sizes included, and compares the
        two ``.subckt`` port lists in order.
-     - Not built yet. "CCCDTA layout from primitives: DRC, LVS, extraction
-       and re-simulation". Until then the case stands as the row
-       ``tests:cccdta_spice_view`` in the project's pending list.
+     - The block's view test in ``make test`` (*stitchcells*, section
+       "Commands"). Its planted copies of the view with one M22 and one M23
+       gate swapped, and with the ports in another order, fail.
 
 Review of the amended plan
 --------------------------

@@ -33,6 +33,8 @@ Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and r
 
 The SPICE view test simulates the emitted nfet and pfet ring cells of eight fingers against eight kit devices in parallel at Vgs = Vds = 1.8 V (tt, 27 C). The LEF test reads every built LEF into OpenROAD after the kit's technology LEF (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as a user's digital flow will, and fails on any error or warning that our file causes. Both read the views from `build/`, or from the folder named by `STITCHCELLS_BUILD` when the generator was run with `--out`. The fault test applies `tests/faults/poly_spacing_cut.patch` to a copy of the tracked sources, builds it and a clean copy with cargo, each into a folder of its own under `build/fault-target`, and requires the GDS of every pair and array and of the block, and of no other cell, to differ from a clean build's.
 
+The block's view test compares `build/spice/cccdta.spice` with the netlist of record `designs/cccdta/cccdta.spice` in Netgen (`netgen -batch lvs` with the kit's `sky130A_setup.tcl`), and compares the two `.subckt` port lists in order itself, because Netgen matches ports by name. A finger of the view whose drain, gate and source are one net is a dummy and is left out before the comparison. The netlist of record must hold no such device, so a real finger wired as a dummy leaves Netgen one device short. The kit's setup merges parallel fingers and adds their W, which would let one wrong finger of eight pass, so the test turns that merging off for nfet_01v8 and pfet_01v8 and every finger must meet one of its own within Netgen's 1% on W and L (a finger of W = 5 um passes at 5.045 um and fails at 5.055 um). Only a report that ends in "Circuits match uniquely", with no property error and with as many devices read as the two files hold, passes. `python/stitchcells_view_lvs.py VIEW RECORD` runs the same comparison by hand, into `build/view_lvs/`.
+
 `make mc` runs `python/stitchcells_mc.py run` and then `python/stitchcells_mc.py report`, which can also rewrite the report from an existing `build/mc/samples.json`. Each ngspice run holds ten copies of the testbench with the kit's mismatch section of the corner and one `.option seed=N`, because the kit draws the mismatch of every transistor instance on its own and `set rndseed` does not make those draws repeat. Sample 10 (N - 1) + c is copy c of seed N, so seeds 1 to 50 give samples 1 to 500. The kit's draws follow the order of the instances, and the chained deck places the ten blocks under test before the ten second blocks, so sample s draws the same block under test for both loads. A run that fails or prints a garbled or missing value stops the whole Monte Carlo, and no report is written. The Monte Carlo test checks the statistics by hand and makes three ngspice runs of two copies at tt 27 C: seed 1 twice, which must give the same values, and seed 2, which must give other values, while the two copies of a run must differ.
 
 ## Layout check
@@ -115,7 +117,7 @@ The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, and chain, c
 | spicelib | 1.6.4 | reading ngspice's raw files and listing a netlist's instances in `sizing` |
 | ngspice | 45 | simulation of views and benches |
 | Magic | | extraction and DRC, called by `signoff` |
-| Netgen | | LVS, called by `signoff` |
+| Netgen | | LVS, called by `signoff`, and the block's view test in `make test` |
 | KLayout | | the kit's DRC deck, called by `signoff` |
 | OpenROAD | `openroad` on PATH (`openroad -version` prints 26Q2 here) | reading every built LEF after the kit's technology LEF in `make test` |
 | sky130A | under `$PDK_ROOT` | models and rule decks |
