@@ -29,7 +29,7 @@ with its rings, as drawn by ``make views``.
      - 40.23 x 15.50
    * - 1
      - transconductor (vss)
-     - M32/M31 ``AB`` of 10/1 x 2, pair M22/M23 ``AB`` of 10/0.5 x 2
+     - M32/M31 ``ABBA`` of 10/1, pair M22/M23 ``ABBA`` of 10/0.5
      - 14.88 x 12.56
    * - 2
      - folded cascodes (vss)
@@ -57,12 +57,13 @@ with its rings, as drawn by ``make views``.
      - 8.46 x 2.82
    * - 4
      - PMOS bias (vdd)
-     - M10 (C), M1 (A), M4 (B), M27 (D) in ``CAABBAABBD`` of 5.6/3.35,
+     - M10 (C), M1 (A), M4 (B), M27 (D) in ``CAABBBBAAD`` of 5.6/3.35,
        M29 of 1.1/1, load M24/M25 ``AB`` of 4/1
      - 57.14 x 8.91
 
 The pairs whose mismatch reaches ``z`` share one array and one centroid: M14
-with M15, M1 with M4, and M16 with M17. M7, M9 and M30 sit in the sink array
+with M15, M1 with M4, and M16 with M17. So do the transconductor pair and its
+tail mirror. The load M24/M25 is one finger each, placed side by side. M7, M9 and M30 sit in the sink array
 at the row ends, where their errors move all sinks together and cancel at
 ``z``. A pfet tile has an n-tap ring on its body net inside a p-tap ring on
 ``vss``, so the common-gate devices keep their wells at their sources (``p``
