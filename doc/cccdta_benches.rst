@@ -39,10 +39,40 @@ block driving a second block, with the specification's limits: ``chain_alpha_p``
 ``chain_alpha_n_cold`` over 40 mismatch samples at tt -40 C, and ``chain_gm`` at every corner. A row
 over mismatch takes one value a sample, which is why chain_mc prints each figure once.
 
-Until the block's layout exists, the cell names no layout, and signoff holds every row to the
-netlist of record as the item ``ROW/schematic``. The rows' own items, which need the extracted
-netlist, stay in the pending list. Those of our own rows carry a ``tool:`` reason, since the locked
-pending list takes no new row of the configuration.
+Every row is judged on the netlist that signoff extracts from the block's
+layout (wiring capacitance, no wire resistance). The figures on the schematic
+below come from the runs made before the layout existed.
+
+Results after extraction
+------------------------
+
+From ``signoff run signoff/cccdta.toml`` on commit 429b856 (2026-12-24), which
+ended SIGNOFF PASS.
+
+=================================== ============ ==================== =========================
+row                                 limit        worst                where
+=================================== ============ ==================== =========================
+alpha_p                             0.95 to 1.05 0.984                ff 27 C
+alpha_n                             0.95 to 1.05 0.983                ff 27 C
+rp                                  1 to 4       1.401 kOhm           tt -40 C
+rn                                  1 to 4       1.401 kOhm           tt -40 C
+gm                                  0.1 to 0.4   0.162 mS             tt 125 C
+bw_p                                at least 50  156.3 MHz            tt 125 C
+bw_n                                at least 50  56.2 MHz             tt 125 C
+offset (3 sigma, 40 samples)        +-1.5        1.150 uA             tt 27 C
+offset_corners                      +-1.5        -0.031 uA            tt -40 C
+area                                at most 3000 2649 um2             whole cell
+area_stretch (stretch)              at most 1500 2649 um2, missed     whole cell
+idd (stretch)                       at most 250  206.5 uA             tt 125 C
+linear_range (stretch)              at most 1    3.33 %, missed       ff 27 C
+chain_alpha_p                       0.95 to 1.05 0.984                ff 27 C
+chain_alpha_n                       0.95 to 1.05 0.983                ff 27 C
+chain_offset (3 sigma, 40 samples)  +-1.5        1.143 uA             tt 27 C
+chain_offset_corners                +-1.5        -0.046 uA            tt -40 C
+chain_alpha_p_cold (3 sigma)        0.95 to 1.05 0.985                tt -40 C
+chain_alpha_n_cold (3 sigma)        0.95 to 1.05 0.964                tt -40 C
+chain_gm                            0.1 to 0.4   0.162 mS             tt 125 C
+=================================== ============ ==================== =========================
 
 Results on the schematic
 ------------------------
@@ -73,16 +103,30 @@ chain_gm                            0.1 to 0.4   0.162 mS             tt 125 C
 =================================== ============ ==================== =========================
 
 The stretch row of linearity stays missed, because the folding cascode carries IB1 minus the input,
-so the chord at 20 uA falls to about 0.97 (see the design review, R-C3). The area rows wait for the
-layout.
+so the chord at 20 uA falls to about 0.97 (see the design review, R-C3). The area rows need the
+layout and are judged above.
 
 Faults and tests
 ----------------
 
-``tests/faults/m17_w_halved.patch`` halves the width of M17 in the netlist of record, and signoff
-catches it in ``alpha_n/schematic`` (0.525 at ss 27 C). ``tests/faults/m22_m23_ports_swapped.patch``
-swaps ``z`` and ``vref`` in the ``.subckt`` line, and ``gm/schematic`` catches it (-0.225 mS at
-tt -40 C). Both come from the same run.
+The faults of the block, each a patch applied to a copy and built with
+``make views``, were all caught in the same run on commit 429b856.
+
+=============================== ===================================================== ====================
+fault                           patch                                                 caught by
+=============================== ===================================================== ====================
+``m17_w_halved``                M17 at half width in the netlist of record and in the ``alpha_n`` (0.525 at
+                                layout, where it moves to an array of its own         ss 27 C), LVS clean
+``z_via_removed``               the via3 under the first track of ``z`` left out      ``lvs``
+``p_n_short``                   the tracks of ``n`` wired with those of ``p``         ``lvs``
+``block_mirror_l``              M16/M17 drawn at L = 1.87 um against 1.85 um          ``lvs``
+``m22_m23_gates_swapped``       ``z`` and ``vref`` swapped on the instance lines of   ``lvs``
+                                M22 and M23 in the netlist of record
+``m22_m23_ports_swapped``       ``z`` and ``vref`` swapped in the ``.subckt`` line    ``lvs`` (port order)
+=============================== ===================================================== ====================
+
+Before the layout, the first and the last were caught on the schematic, by
+``alpha_n/schematic`` and ``gm/schematic`` on commit 91b09b7.
 
 The figure code of every bench is tested against ``tests/cases/linear_cccdta.spice``, a stand-in of
 controlled sources whose figures are known by hand (``python/tests/test_benches.py``). It gives

@@ -99,10 +99,16 @@ The block measures 59.02 um by 44.89 um, 2649 um2 with the outer ring, against
 3000 um2 for the specification's row and 1500 um2 for its stretch row. The
 gates take 828 um2 of it. The estimate before the layout gave 2734 um2.
 
-``signoff run signoff/cccdta.toml`` on the commit that added the layout
-(2026-12-24) passed DRC in KLayout and Magic, LVS, extraction and every row on
-the extracted netlist at the seven corners and over the 40-sample Monte Carlo.
-Extraction lowered bw_n at tt 125 C from 62.9 MHz to 56.3 MHz and bw_p from
-293 MHz to 157 MHz. The offset over mismatch reads 1.22 uA at three sigma
-standalone and 1.21 uA chained, above the schematic's 1.10 uA and inside the
-1.5 uA limit.
+``signoff run signoff/cccdta.toml`` on commit 429b856 (2026-12-24) ended
+SIGNOFF PASS. DRC passed in KLayout and Magic, LVS matched, and every row held
+on the extracted netlist at the seven corners and over the 40-sample Monte
+Carlo, with the six planted faults caught. Extraction lowered bw_n at tt 125 C
+from 62.9 MHz to 56.2 MHz and bw_p from 293 MHz to 156 MHz, which leaves bw_n
+12% above its limit. The offset over mismatch reads 1.15 uA at three sigma
+standalone and 1.14 uA chained, against 1.10 uA on the schematic. The kit's
+mismatch is drawn for each instance in turn with no gradient, so the 40-sample
+figures move with the order of the extracted instances, and the placement in
+common-centroid order guards against gradients that the models do not hold.
+
+The extracted netlist holds the capacitance of the wiring and no wire
+resistance (``parasitics = "c"``, the default).
