@@ -1,8 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 MC_WORKERS ?= 2
+CROSSINGS_WORKERS ?= 2
 
-.PHONY: views check signoff test venv mc
+.PHONY: views check signoff test venv mc crossings
 
 views:
 	rm -rf build/gds build/lef build/spice
@@ -29,6 +30,11 @@ test: views venv
 mc: venv
 	$(VENV)/bin/python python/stitchcells_mc.py run --workers $(MC_WORKERS) --out build/mc --label "make mc MC_WORKERS=$(MC_WORKERS)"
 	$(VENV)/bin/python python/stitchcells_mc.py report build/mc/samples.json --out doc/cccdta_mc.rst
+
+# Outside CI, the benches on the extracted netlist at the crossings of process and temperature
+crossings: views venv
+	signoff extract signoff/cccdta.toml cccdta
+	$(VENV)/bin/python study/crossings.py --netlist build/extracted/cccdta.spice --workers $(CROSSINGS_WORKERS) --out build/crossings --report doc/cccdta_crossings.rst --label "make crossings CROSSINGS_WORKERS=$(CROSSINGS_WORKERS)"
 
 venv: $(VENV)/.installed
 
