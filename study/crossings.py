@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import multiprocessing
+import resource
 import shutil
 import subprocess
 import sys
@@ -149,18 +150,22 @@ def meets(row, value):
 
 # Runs
 
-def run_case(netlist, crossing, bench, folder, names, library=None):
-    """One bench at one crossing, in a worker's folder; the figures printed and the wall time."""
-    deck = ROOT / "benches" / f"{bench}.sp"
+def run_case(netlist, crossing, bench, folder, names, library=None, decks=ROOT / "benches"):
+    """One bench at one crossing, in a worker's folder; the figures printed and ngspice's processor time.
+
+    Processor time rather than wall time is kept, because the other worker's run shares the cores.
+    """
+    deck = Path(decks) / f"{bench}.sp"
     name = f"{crossing.name}_{bench}"
-    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         text = bench_text(deck, netlist, crossing.section, crossing.temperature, vdd=VDD, library=library)
         output = run_ngspice(text, folder, name)
         figures = parse_figures(output, names)
     except SimulationError as error:
         raise CrossingError(f"{bench} at {crossing.name} ({Path(folder) / name}.sp): {error}") from None
-    return figures, time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return figures, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
 
 
 worker_folder = None
@@ -347,11 +352,11 @@ def report(results, seconds, left_out, data, crossings=CROSSINGS, benches=BENCHE
         "Run times",
         "---------",
         "",
-        f"Each bench was run once at each crossing, and its wall time was measured around ngspice, the "
-        f"kit's loading included. By that time, summed over the {len(crossings)} crossings, the shortest "
-        f"bench is {shortest}.",
+        f"Each bench was run once at each crossing, and the processor time of its ngspice run (user and "
+        f"system) was measured. It includes the kit's loading, which every run repeats. By that time, summed "
+        f"over the {len(crossings)} crossings, the shortest bench is {shortest}.",
         "",
-        table(["bench", "seconds, all crossings", "longest run, s"], time_lines),
+        table(["bench", "processor s, all crossings", "longest run, s"], time_lines),
     ]
     return "\n".join(text)
 
