@@ -240,6 +240,13 @@ def judge(rows, figures, crossings=CROSSINGS):
     return results
 
 
+def worst_crossing(row, cells):
+    """The cell of least margin over the crossings, the first of equals."""
+    if not cells:
+        raise CrossingError(f"{row.name}: no crossing")
+    return min(cells, key=lambda cell: margin(row, cell["worst"]))
+
+
 # Report
 
 def table(header, lines):
@@ -289,13 +296,36 @@ def misses(results):
     return lines
 
 
+def processor_totals(seconds, crossings=CROSSINGS, benches=BENCHES):
+    """Processor seconds of each bench summed over the crossings."""
+    totals = {}
+    for bench in benches:
+        values = []
+        for crossing in crossings:
+            try:
+                values.append(number(seconds[crossing.name][bench], f"time of {bench} at {crossing.name}"))
+            except KeyError:
+                raise CrossingError(f"no time of {bench} at {crossing.name}") from None
+        totals[bench] = sum(values)
+    return totals
+
+
+def shortest_bench(totals):
+    """The bench of least time, the first of equals, and the others within 5% of it."""
+    if not totals:
+        raise CrossingError("no bench was timed")
+    shortest = min(totals, key=lambda bench: totals[bench])
+    close = [bench for bench, total in totals.items() if bench != shortest and total <= 1.05 * totals[shortest]]
+    return shortest, close
+
+
 def report(results, seconds, left_out, data, crossings=CROSSINGS, benches=BENCHES):
     title = "CCCDTA at the crossings of process and temperature"
     header = ["row", "limit"] + [crossing.name for crossing in crossings] + ["worst", "at", "meets"]
     body = []
     for result in results:
         row = result["row"]
-        worst_cell = min(result["cells"], key=lambda cell: margin(row, cell["worst"]))
+        worst_cell = worst_crossing(row, result["cells"])
         name = f"{row.name} (stretch)" if row.stretch else row.name
         marks = [value_text(cell["worst"]) + ("" if cell["meets"] else " x") for cell in result["cells"]]
         body.append([name, limit_text(row), *marks, value_text(worst_cell["worst"]), worst_cell["crossing"],
@@ -304,8 +334,13 @@ def report(results, seconds, left_out, data, crossings=CROSSINGS, benches=BENCHE
     corner_lines = [[crossing.name, crossing.section, temperature_text(crossing), f"{VDD:g} V"]
                     for crossing in crossings]
 
-    totals = {bench: sum(seconds[crossing.name][bench] for crossing in crossings) for bench in benches}
-    shortest = min(benches, key=lambda bench: totals[bench])
+    totals = processor_totals(seconds, crossings, benches)
+    shortest, close = shortest_bench(totals)
+    tie_text = ""
+    if close:
+        verb = "bench took" if len(close) == 1 else "benches took"
+        tie_text = (f" The {listing(close)} {verb} within 5% of that time, so among these the kit's loading, "
+                    f"not the analyses, sets the time.")
     time_lines = [[bench, f"{totals[bench]:.1f}",
                    f"{max(seconds[crossing.name][bench] for crossing in crossings):.1f}"] for bench in benches]
 
@@ -354,7 +389,7 @@ def report(results, seconds, left_out, data, crossings=CROSSINGS, benches=BENCHE
         "",
         f"Each bench was run once at each crossing, and the processor time of its ngspice run (user and "
         f"system) was measured. It includes the kit's loading, which every run repeats. By that time, summed "
-        f"over the {len(crossings)} crossings, the shortest bench is {shortest}.",
+        f"over the {len(crossings)} crossings, the shortest bench is {shortest}.{tie_text}",
         "",
         table(["bench", "processor s, all crossings", "longest run, s"], time_lines),
     ]

@@ -57,6 +57,12 @@ def test_worst_in_both_orders(row, values, expected):
     assert crossings.worst(row, list(reversed(values))) == expected
 
 
+def test_worst_crossing_in_both_orders():
+    cells = [{"crossing": "ss_cold", "worst": 57.0}, {"crossing": "fs_hot", "worst": 55.3}]
+    assert crossings.worst_crossing(LOW, cells)["crossing"] == "fs_hot"
+    assert crossings.worst_crossing(LOW, list(reversed(cells)))["crossing"] == "fs_hot"
+
+
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.2", None])
 def test_garbled_value_fails(value):
     with pytest.raises(CrossingError, match="not a number"):
@@ -74,6 +80,19 @@ def test_rows_of_the_specification_and_ours():
     assert {"alpha_p", "gm", "bw_n", "offset_corners", "idd", "chain_gm", "chain_offset_corners"} <= names
     assert {name for name, _ in left_out} == {"offset", "chain_offset", "chain_alpha_p_cold", "chain_alpha_n_cold",
                                               "area", "area_stretch"}
+
+
+@pytest.mark.parametrize("totals", [{"dc": 9.0, "offset": 4.0, "supply": 4.1, "chain": 20.0},
+                                    {"chain": 20.0, "supply": 4.1, "offset": 4.0, "dc": 9.0}])
+def test_shortest_bench_in_both_orders(totals):
+    assert crossings.shortest_bench(totals) == ("offset", ["supply"])
+
+
+def test_missing_time_fails():
+    with pytest.raises(CrossingError, match="no time of gm at room"):
+        crossings.processor_totals({"room": {"dc": 1.0}}, ROOM, ("dc", "gm"))
+    with pytest.raises(CrossingError, match="not a number"):
+        crossings.processor_totals({"room": {"dc": "1.0"}}, ROOM, ("dc",))
 
 
 def test_row_without_limits_fails(tmp_path):
