@@ -1,0 +1,38 @@
+* Extracted CCCDTA, gates of end dummies on their rails, bandwidths with capacitance added at inner nets
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {HERE}/netlists/cccdta_c_probe_railgate.spice
+.temp 27
+.param cadd_md=0 cadd_m16d=0 cadd_m17d=0 cadd_p=0 cadd_n=0 cadd_z=0 cadd_fn=0 cadd_fp=0
+.param dv_nbias=0 dv_pbias=0 dv_m22=0 dv_m23=0 dv_m24=0 dv_m25=0
+
+Vdd vdd 0 1.8
+Vref vref 0 0.9
+Iib1 vdd ib1 20u
+Iib2 vdd ib2 20u
+Iip 0 p dc 0 ac 0
+Iin 0 n dc 0 ac 0
+Vzm z zl 0
+Rzl zl vref 1k
+Vxm x vref 0
+Xdut p n z x vref ib1 ib2 vdd 0 cccdta
+
+.control
+alter iip acmag = 1
+ac dec 40 1k 10g
+let gain = db(i(vzm))
+meas ac low find gain at=1k
+let target = low - 3.0103
+meas ac bw when gain=target fall=1
+let bw_p = bw / 1e6
+echo bw_p = $&bw_p
+alter iip acmag = 0
+alter iin acmag = 1
+ac dec 40 1k 10g
+let gain = db(i(vzm))
+meas ac low find gain at=1k
+let target = low - 3.0103
+meas ac bw when gain=target fall=1
+let bw_n = bw / 1e6
+echo bw_n = $&bw_n
+.endc
+.end
