@@ -44,9 +44,9 @@ with its rings, as drawn by ``make views``.
      - M2/M5 ``ABBAABBA`` of 5/0.5 x 2
      - 16.86 x 8.31
    * - 3
-     - n mirror (vdd)
-     - M16/M17 ``ABBA`` of 5.75/1.85 x 2
-     - 24.12 x 9.09
+     - n mirror and load (vdd)
+     - M16/M17 ``ABBA`` of 5.75/1.85 x 2, load M24/M25 ``ABBA`` of 2/1
+     - about 32 x 9.1
    * - 3
      - M26 cascode (m16d), M20 cascode (m17d)
      - ``AA`` of 5/0.5 x 2 each
@@ -58,12 +58,13 @@ with its rings, as drawn by ``make views``.
    * - 4
      - PMOS bias (vdd)
      - M10 (C), M1 (A), M4 (B), M27 (D) in ``CAABBBBAAD`` of 5.6/3.35,
-       M29 of 1.1/1, load M24/M25 ``AB`` of 4/1
-     - 57.14 x 8.91
+       M29 of 1.1/1
+     - about 52 x 8.9
 
 The pairs whose mismatch reaches ``z`` share one array and one centroid: M14
 with M15, M1 with M4, and M16 with M17. So do the transconductor pair and its
-tail mirror. The load M24/M25 is one finger each, placed side by side. M7, M9 and M30 sit in the sink array
+tail mirror, and the load M24/M25, whose devices are two fingers of
+2/1 each for that reason. M7, M9 and M30 sit in the sink array
 at the row ends, where their errors move all sinks together and cancel at
 ``z``. A pfet tile has an n-tap ring on its body net inside a p-tap ring on
 ``vss``, so the common-gate devices keep their wells at their sources (``p``
@@ -87,28 +88,34 @@ with most tracks first, and places a stack, column or trunk only where it
 keeps its layer's spacing to every shape of another net already drawn. In
 the block as drawn, eleven nets take a trunk.
 
-Ports are labelled in the top cell on the trunk or column of their net, and
-``vss`` on the bottom side of the outer ring. A user reaches every port on
-metal 4 or metal 5 from above the block, and must not run other wiring on
-those layers over it.
+Every port, ``vss`` included, ends on a metal 5 trunk of its own, where it is
+labelled in the top cell. The LEF offers each port only on its trunk and
+obstructs the whole outline on every layer below metal 5, so a user's router
+can reach the ports from above but never crosses the block. A wire run over
+the block on metal 2 to metal 4 couples into ``md``, ``m16d`` and ``z`` (see
+the design review of the layout, L1).
 
 Area and results
 ----------------
 
-The block measures 59.02 um by 44.89 um, 2649 um2 with the outer ring, against
-3000 um2 for the specification's row and 1500 um2 for its stretch row. The
-gates take 828 um2 of it. The estimate before the layout gave 2734 um2.
+The block measures 2659 um2 with the outer ring, against 3000 um2 for the
+specification's row and 1500 um2 for its stretch row. The gates take 828 um2
+of it. The estimate before the layout gave 2734 um2.
 
-``signoff run signoff/cccdta.toml`` on commit 429b856 (2026-12-24) ended
-SIGNOFF PASS. DRC passed in KLayout and Magic, LVS matched, and every row held
-on the extracted netlist at the seven corners and over the 40-sample Monte
-Carlo, with the six planted faults caught. Extraction lowered bw_n at tt 125 C
-from 62.9 MHz to 56.2 MHz and bw_p from 293 MHz to 156 MHz, which leaves bw_n
-12% above its limit. The offset over mismatch reads 1.15 uA at three sigma
-standalone and 1.14 uA chained, against 1.10 uA on the schematic. The kit's
-mismatch is drawn for each instance in turn with no gradient, so the 40-sample
-figures move with the order of the extracted instances, and the placement in
-common-centroid order guards against gradients that the models do not hold.
+``signoff run signoff/cccdta.toml`` on the commit that split the load into
+two fingers a device (2026-12-24) ended SIGNOFF PASS. DRC passed in KLayout and
+Magic, LVS matched, and every row held on the extracted netlist at the seven
+corners and over the 40-sample Monte Carlo, with the six planted faults
+caught. Extraction lowered bw_n at tt 125 C from 62.9 MHz to 55.9 MHz and bw_p
+from 293 MHz to 156 MHz. The offset over mismatch reads -1.00 uA at three sigma
+at tt 27 C standalone and -1.01 uA chained. The kit draws the mismatch of each
+instance in turn with no gradient, so the 40-sample figures move with the
+order of the extracted instances, and the common-centroid placement guards
+against gradients that the models do not hold. At tt -40 C the offset reads
+1.41 uA at three sigma over 40 samples (design review of the layout, L3),
+inside the 1.5 uA limit and above the 1.2 uA target.
 
 The extracted netlist holds the capacitance of the wiring and no wire
-resistance (``parasitics = "c"``, the default).
+resistance (``parasitics = "c"``, the default). Magic counts 13.7 fF of n-well
+capacitance on each of ``p`` and ``n``, where the kit's well diode model gives
+27.8 fF.

@@ -449,3 +449,62 @@ L 0.15 to 4 um, 1 to 16 fingers, body tie on, no ring) and ran them through
        without ties of its own inside its ring, and the test
        ``ring_alone_is_one_net``, which reads back each kind of ring around
        a 2 um box and around the smallest box as one net.
+
+Review of the layout
+--------------------
+
+A helper that read only the specification, the plan and the description of
+the layout reviewed the drawn block on 2026-12-24, with decks and scripts kept
+in ``study/review_layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The LEF offered every piece of a port's metal and left gaps, so a
+       router found 23 free met3 tracks over the block. A user's met3 wire
+       there, driven by a 25 MHz clock, moved Iz by -8.05 to +7.99 uA through
+       1.49 fF to m16d, 1.13 fF to md and 0.44 fF to z.
+     - high
+     - Every port ends on a metal 5 trunk, the LEF offers only those, and it
+       obstructs the whole outline below metal 5.
+     - The ``lef`` item of ``signoff run signoff/cccdta.toml`` and the test
+       ``a_port_takes_a_trunk_even_under_one_span``.
+   * - L2
+     - Shorted end dummies sit on signal nets (fp, fn, od, x). With their
+       gates moved to the rails in the extracted netlist, bw_n at tt 125 C
+       rose from 56.25 MHz to 59.19 MHz.
+     - medium
+     - None yet. A dummy with its gate on a rail is a device that LVS keeps,
+       so the netlist of record would have to hold it. bw_n keeps 10% of
+       margin at the worst crossing.
+     - The crossings report (55.31 MHz at fs 125 C).
+   * - L3
+     - The offset at tt -40 C reads 1.406 uA at three sigma over 40 samples
+       standalone and 1.391 uA chained, and the bias order ``CAABBAABBD``
+       put the centroids of M1 and M4 7.26 um apart.
+     - medium
+     - The bias is placed ``CAABBBBAAD``, with one centroid. The offset at
+       -40 C is reported, and it stays above the 1.2 uA target.
+     - ``matched_devices_share_a_centroid`` in ``src/blocks/cccdta.rs``.
+   * - L4
+     - The pair, the tail mirror and the load were placed ``AB``, neither
+       common-centroid nor interdigitated, with centroids 1.28 um to 2.56 um
+       apart.
+     - medium
+     - All three are placed ``ABBA``. The load is split into two fingers of
+       2/1 a device in the netlist of record for that.
+     - ``matched_devices_share_a_centroid``.
+   * - L5
+     - Magic counts 13.7 fF of n-well capacitance on p and n, where the
+       kit's well diode gives 27.8 fF. With the difference added, bw_p is
+       153.8 MHz and bw_n 57.9 MHz at tt 125 C.
+     - low
+     - None needed for the rows. The layout description gives both figures.
+     - ``study/review_layout`` decks.

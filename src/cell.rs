@@ -62,6 +62,10 @@ pub struct Cell {
     pub devices: Vec<Device>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    /// The one layer on which a block offers its ports in the LEF, with
+    /// everything below it obstructed over the whole outline; None offers
+    /// every piece of a port's metal
+    pub pin_layer: Option<Layer>,
 }
 
 impl Cell {

@@ -121,9 +121,11 @@ XM22_1 od z tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.025 as=2.025 pd=10.
 XM23_0 x vref tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.025 as=2.025 pd=10.405 ps=10.405
 XM23_1 x vref tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.025 as=2.025 pd=10.405 ps=10.405
 * M24: load mirror diode
-XM24_0 od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.06 as=1.06 pd=4.53 ps=4.53
+XM24_0 od od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.405 as=0.405 pd=2.405 ps=2.405
+XM24_1 od od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.405 as=0.405 pd=2.405 ps=2.405
 * M25: load mirror output on x
-XM25_0 x od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.06 as=1.06 pd=4.53 ps=4.53
+XM25_0 x od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.405 as=0.405 pd=2.405 ps=2.405
+XM25_1 x od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.405 as=0.405 pd=2.405 ps=2.405
 * M32: IB2 diode
 XM32_0 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.025 as=2.025 pd=10.405 ps=10.405
 XM32_1 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.025 as=2.025 pd=10.405 ps=10.405

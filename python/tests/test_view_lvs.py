@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,12 @@ BUILD = Path(os.environ.get("STITCHCELLS_BUILD", ROOT / "build"))
 RECORD = ROOT / "designs/cccdta/cccdta.spice"
 
 # Fingers of the record, every one of them also in the view
-FINGERS = 102
+FINGERS = sum(1 for line in RECORD.read_text().splitlines() if line.startswith("X"))
+
+
+def dummies_in_view():
+    fields = [line.split() for line in emitted_view().read_text().splitlines() if line.startswith("X")]
+    return sum(1 for f in fields if f[1] == f[2] == f[3])
 
 
 def emitted_view():
@@ -50,15 +56,13 @@ def test_record_matches_itself(tmp_path):
 
 # Planted differences
 def test_pair_gates_swapped_fail(tmp_path):
-    view = planted(
-        tmp_path,
-        "Xpair_M2 od z tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
-        "Xpair_M3 od z tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
-        "Xpair_M4 x vref tail vss",
-        "Xpair_M2 od vref tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
-        "Xpair_M3 od z tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5\n"
-        "Xpair_M4 x z tail vss",
-    )
+    # the first finger of M22 (gate z) and the first of M23 (gate vref)
+    text = emitted_view().read_text()
+    text, m22 = re.subn(r"^(X\S+ od) z (tail )", r"\1 vref \2", text, count=1, flags=re.M)
+    text, m23 = re.subn(r"^(X\S+ x) vref (tail )", r"\1 z \2", text, count=1, flags=re.M)
+    assert (m22, m23) == (1, 1)
+    view = tmp_path / "planted.spice"
+    view.write_text(text)
     with pytest.raises(ViewCheckError, match="do not match"):
         compare(view, RECORD, tmp_path / "netgen")
 
@@ -69,7 +73,7 @@ def test_pair_gates_swapped_fail(tmp_path):
 def test_one_finger_width(tmp_path, width, passes):
     view = planted(tmp_path, "Xm12_M3 z vcn fp vss sky130_fd_pr__nfet_01v8 w=5 ", f"Xm12_M3 z vcn fp vss sky130_fd_pr__nfet_01v8 w={width} ")
     if passes:
-        assert compare(view, RECORD, tmp_path / "netgen") == (FINGERS, 30)
+        assert compare(view, RECORD, tmp_path / "netgen") == (FINGERS, dummies_in_view())
     else:
         with pytest.raises(ViewCheckError, match="property error"):
             compare(view, RECORD, tmp_path / "netgen")

@@ -122,7 +122,7 @@ fn groups() -> Vec<Group> {
         ),
         group(
             "load_",
-            array(unit(Pfet, 4000, 1000, 1), &["AB"], &[('A', "od", "od"), ('B', "x", "od")]),
+            array(unit(Pfet, 2000, 1000, 1), &["ABBA"], &[('A', "od", "od"), ('B', "x", "od")]),
             "vdd",
         ),
         group(
@@ -154,12 +154,12 @@ fn floorplan() -> Vec<Vec<TileSpec>> {
             TileSpec { kind: Pfet, body: "n", cores: &["cgn_"] },
         ],
         vec![
-            TileSpec { kind: Pfet, body: "vdd", cores: &["mirror_"] },
+            TileSpec { kind: Pfet, body: "vdd", cores: &["mirror_", "load_"] },
             TileSpec { kind: Pfet, body: "m16d", cores: &["m26_"] },
             TileSpec { kind: Pfet, body: "m17d", cores: &["m20_"] },
             TileSpec { kind: Nfet, body: "vss", cores: &["m28_"] },
         ],
-        vec![TileSpec { kind: Pfet, body: "vdd", cores: &["bias_", "m29_", "load_"] }],
+        vec![TileSpec { kind: Pfet, body: "vdd", cores: &["bias_", "m29_"] }],
     ]
 }
 
@@ -296,11 +296,36 @@ fn join_sides(a: &Rect, b: &Rect) -> Option<Rect> {
     None
 }
 
+/// Wiring of every net in the order given, with the label of each port on
+/// its trunk; on failure, the index of the net that found no room
+#[allow(clippy::type_complexity)]
+fn wire(
+    block: &Cell,
+    pins: &[Pin],
+    nets: &[String],
+    bounds: Rect,
+) -> Result<(Vec<Shape>, Vec<(String, (Layer, Rect))>), (usize, String)> {
+    let mut index = Index::new(block);
+    let mut wired: Vec<Shape> = Vec::new();
+    let mut labels = Vec::new();
+    for (position, net) in nets.iter().enumerate() {
+        let mine: Vec<Pin> = pins.iter().filter(|p| &p.net == net).cloned().collect();
+        let port = PORTS.contains(&net.as_str());
+        let wiring = route_net(&mut index, net, &mine, bounds, port).map_err(|message| (position, message))?;
+        if port {
+            labels.push((net.clone(), wiring.label));
+        }
+        wired.extend(wiring.shapes);
+    }
+    Ok((wired, labels))
+}
+
 /// The whole block
 pub fn cell() -> Result<Cell, String> {
     let all = groups();
     let mut block = Cell::new(NAME);
     block.ports = PORTS.map(String::from).to_vec();
+    block.pin_layer = Some(Layer::Met5);
     let mut pins: Vec<Pin> = Vec::new();
     let mut sides: Vec<(usize, Rect)> = Vec::new();
 
@@ -351,7 +376,6 @@ pub fn cell() -> Result<Cell, String> {
             }
         }
     }
-    block.add_pin("vss", Layer::Met1, outer.pin_rect());
 
     // signal wiring over the tiles, the nets with most tracks first
     let bounds = outer.extent();
@@ -362,19 +386,25 @@ pub fn cell() -> Result<Cell, String> {
         }
     }
     nets.sort_by_key(|net| std::cmp::Reverse(pins.iter().filter(|p| &p.net == net).count()));
-    let mut index = Index::new(&block);
-    let mut wired: Vec<Shape> = Vec::new();
-    for net in &nets {
-        let mine: Vec<Pin> = pins.iter().filter(|p| &p.net == net).cloned().collect();
-        if net == "vss" && mine.len() < 2 {
-            continue;
+
+    // A net that finds no room is wired first on the next try, so that the
+    // nets drawn before it no longer stand in its way
+    let mut tries = 0;
+    let (wired, labels) = loop {
+        match wire(&block, &pins, &nets, bounds) {
+            Ok(done) => break done,
+            Err((failed, message)) => {
+                tries += 1;
+                if tries > nets.len() {
+                    return Err(message);
+                }
+                let net = nets.remove(failed);
+                nets.insert(0, net);
+            }
         }
-        let wiring = route_net(&mut index, net, &mine, bounds)?;
-        if PORTS.contains(&net.as_str()) && net != "vss" {
-            let (layer, rect) = wiring.label;
-            block.add_pin(net, layer, rect);
-        }
-        wired.extend(wiring.shapes);
+    };
+    for (net, (layer, rect)) in labels {
+        block.add_pin(&net, layer, rect);
     }
     block.shapes.extend(wired);
     for port in PORTS {
@@ -411,7 +441,7 @@ mod tests {
     #[test]
     fn matched_devices_share_a_centroid() {
         let all = groups();
-        for prefix in ["sinks_", "bias_", "mirror_", "pair_", "tail_"] {
+        for prefix in ["sinks_", "bias_", "mirror_", "pair_", "tail_", "load_"] {
             let group = all.iter().find(|g| g.prefix == prefix).unwrap();
             assert!(shares_centroid(&group.array, 'A', 'B'), "{prefix}");
             assert!(group.array.unbroken(), "{prefix} breaks a row");
@@ -436,7 +466,7 @@ mod tests {
         assert_eq!(block.ports, PORTS.map(String::from).to_vec());
         for port in PORTS {
             let pin = block.pins.iter().find(|p| p.net == port).unwrap();
-            assert!(pin.layer.is_metal() && pin.layer != Layer::Li, "{port}");
+            assert_eq!(pin.layer, Layer::Met5, "{port}");
         }
         assert!(block.area_um2() <= 3000.0, "{}", block.area_um2());
     }

@@ -182,9 +182,9 @@ fn column_shapes(net: &str, x: Nm, pins: &[&Pin], reach: Option<Nm>) -> Vec<Shap
 
 /// Finds the wiring of one net over the block and adds it to the index.
 /// Pins whose spans share an x take one column; the others each take a
-/// column of their own up or down to one metal 5 trunk. `bounds` holds every
-/// column and trunk inside the block.
-pub fn route_net(index: &mut Index, net: &str, pins: &[Pin], bounds: Rect) -> Result<Wiring, String> {
+/// column of their own up or down to one metal 5 trunk, which a port always
+/// takes (`trunk`). `bounds` holds every column and trunk inside the block.
+pub fn route_net(index: &mut Index, net: &str, pins: &[Pin], bounds: Rect, trunk: bool) -> Result<Wiring, String> {
     if pins.is_empty() {
         return Err(format!("net {net} has no track to land on"));
     }
@@ -192,7 +192,7 @@ pub fn route_net(index: &mut Index, net: &str, pins: &[Pin], bounds: Rect) -> Re
     let lo = pins.iter().map(|p| span(p).0).max().expect("a pin");
     let hi = pins.iter().map(|p| span(p).1).min().expect("a pin");
     let refs: Vec<&Pin> = pins.iter().collect();
-    if lo <= hi {
+    if lo <= hi && !trunk {
         for x in candidates((lo, hi), (lo + hi) / 2) {
             let shapes = column_shapes(net, x, &refs, None);
             if index.clear_all(&shapes) && shapes.iter().all(|s| bounds.contains(&s.rect)) {
@@ -360,7 +360,7 @@ mod tests {
             Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(0, 0, 4000, 330) },
             Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(2000, 5000, 8000, 5330) },
         ];
-        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000)).unwrap();
+        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), false).unwrap();
         assert_eq!(wiring.label.0, Layer::Met4);
         assert!(wiring.shapes.iter().all(|s| s.layer != Layer::Met5));
     }
@@ -372,15 +372,24 @@ mod tests {
             Pin { net: "a".into(), layer: Layer::Met1, rect: Rect::new(0, 0, 2000, 260) },
             Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(6000, 5000, 8000, 5330) },
         ];
-        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000)).unwrap();
+        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), false).unwrap();
         assert_eq!(wiring.label.0, Layer::Met5);
         let vias = wiring.shapes.iter().filter(|s| s.layer == Layer::Via4).count();
         assert_eq!(vias, 2);
     }
 
     #[test]
+    fn a_port_takes_a_trunk_even_under_one_span() {
+        let mut index = Index::new(&Cell::new("t"));
+        let pins = [Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(0, 0, 4000, 330) }];
+        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), true).unwrap();
+        assert_eq!(wiring.label.0, Layer::Met5);
+        assert!(wiring.label.1.area() >= MET5_AREA_MIN);
+    }
+
+    #[test]
     fn a_net_with_no_track_fails() {
         let mut index = Index::new(&Cell::new("t"));
-        assert!(route_net(&mut index, "a", &[], Rect::new(0, 0, 1, 1)).is_err());
+        assert!(route_net(&mut index, "a", &[], Rect::new(0, 0, 1, 1), false).is_err());
     }
 }

@@ -66,11 +66,12 @@ pub fn library(cell: &Cell) -> io::Result<LefLibrary> {
     abstract_.origin = Some(LefPoint::new(decimal(-bbox.x0), decimal(-bbox.y0)));
     abstract_.size = Some((decimal(bbox.width()), decimal(bbox.height())));
 
+    let offered = |layer: Layer| cell.pin_layer.map_or(pin_layer(layer), |top| layer == top);
     for port in &cell.ports {
         let shapes = cell
             .shapes
             .iter()
-            .filter(|s| pin_layer(s.layer) && s.net.as_deref() == Some(port.as_str()))
+            .filter(|s| offered(s.layer) && s.net.as_deref() == Some(port.as_str()))
             .map(|s| (s.layer, &s.rect));
         let layers = by_layer(shapes);
         if layers.is_empty() {
@@ -88,19 +89,29 @@ pub fn library(cell: &Cell) -> io::Result<LefLibrary> {
         });
     }
 
-    let obstruction = cell
+    let mut obstruction: Vec<(Layer, Rect)> = cell
         .shapes
         .iter()
         .filter(|s| s.layer.is_metal())
+        .filter(|s| cell.pin_layer.is_none_or(|top| s.layer == top))
         .filter(|s| {
-            !pin_layer(s.layer)
+            !offered(s.layer)
                 || !s
                     .net
                     .as_ref()
                     .is_some_and(|net| cell.ports.contains(net))
         })
-        .map(|s| (s.layer, &s.rect));
-    abstract_.obs = by_layer(obstruction);
+        .map(|s| (s.layer, s.rect))
+        .collect();
+    // below the pin layer, the whole outline
+    if let Some(top) = cell.pin_layer {
+        for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
+            if layer < top {
+                obstruction.push((layer, bbox));
+            }
+        }
+    }
+    abstract_.obs = by_layer(obstruction.iter().map(|(layer, rect)| (*layer, rect)));
 
     let mut library = LefLibrary::new();
     library.version = Some(Decimal::new(58, 1));
