@@ -454,8 +454,8 @@ Review of the layout
 --------------------
 
 A helper that read only the specification, the plan and the description of
-the layout reviewed the drawn block on 2026-12-24, with decks and scripts kept
-in ``study/review_layout``.
+the layout hunted faults in the drawn block on 2026-12-24 and stopped at five,
+with decks and scripts kept in ``study/review_layout``.
 
 .. list-table::
    :header-rows: 1
