@@ -24,49 +24,59 @@ with its rings, as drawn by ``make views``.
      - size (um)
    * - 1
      - IB1 sinks (vss)
-     - M14 (A), M15 (B), M7 (C), M9 (D), M30 (E), rows ``AAABBBBA`` and
-       ``DBBCCAAE`` of 6.15/3.5 units
-     - 40.23 x 15.50
-   * - 1
-     - transconductor (vss)
-     - M32/M31 ``ABBA`` of 10/1, pair M22/M23 ``ABBA`` of 10/0.5
-     - 14.88 x 12.56
+     - M14 (A), M15 (B), M7 (C), M9 (D), M30 (E), rows ``ABABABC`` and
+       ``CBABDAE`` of 3.8/2.9 x 2 units
+     - 53.31 x 10.77
    * - 2
+     - n mirror and load (vdd)
+     - M16/M17 ``ABBA`` and ``BAAB`` of 5.7/1.4 x 2, load M24/M25 ``ABBA`` of 4/1
+     - 29.16 x 15.89
+   * - 2
+     - M26 cascode (m16d)
+     - ``AAA`` of 5/0.5 x 2
+     - 9.06 x 8.31
+   * - 2
+     - transconductor (vss)
+     - M32/M31 ``ABBA`` of 10/0.5, pair M22/M23 ``ABBA`` of 10/0.5
+     - 11.88 x 12.56
+   * - 3
+     - PMOS bias (vdd)
+     - M1 (A), M4 (B), M10 (C), M27 (D) in ``ABAB`` and ``BCAD`` of
+       3.6/2.75 x 2, M29 of 2.6/1
+     - 38.82 x 11.69
+   * - 3
+     - M20 cascode (m17d)
+     - ``AAA`` of 5/0.5 x 2
+     - 9.06 x 8.31
+   * - 3
+     - NMOS cascode bias (vss)
+     - M28 of 1/2
+     - 8.46 x 3.09
+   * - 4
      - folded cascodes (vss)
      - M12 ``AAAA`` and M11 ``AAAA`` of 5/0.5 x 2
      - 18.12 x 7.02
-   * - 2
+   * - 4
      - p common gate (p)
      - M3/M6 ``ABBAABBA`` of 5/0.5 x 2
      - 16.86 x 8.31
-   * - 2
+   * - 4
      - n common gate (n)
      - M2/M5 ``ABBAABBA`` of 5/0.5 x 2
      - 16.86 x 8.31
-   * - 3
-     - n mirror and load (vdd)
-     - M16/M17 ``ABBA`` of 5.75/1.85 x 2, load M24/M25 ``ABBA`` of 2/1
-     - about 32 x 9.1
-   * - 3
-     - M26 cascode (m16d), M20 cascode (m17d)
-     - ``AA`` of 5/0.5 x 2 each
-     - 7.50 x 8.31 each
-   * - 3
-     - NMOS cascode bias (vss)
-     - M28 of 0.8/2
-     - 8.46 x 2.82
-   * - 4
-     - PMOS bias (vdd)
-     - M10 (C), M1 (A), M4 (B), M27 (D) in ``CAABBBBAAD`` of 5.6/3.35,
-       M29 of 1.1/1
-     - about 52 x 8.9
+
+A unit of the sinks and of the PMOS bias is two fingers around its drain, so any order of units
+keeps one unbroken strip. With single-finger units, as drawn before, two neighbours share a drain,
+and an order such as ``ABAB`` broke the strip into pieces with a dummy pair at every break. The
+sinks take five units a device (2.5 IB1 at IB1/2 a unit), an odd count, so their two rows hold
+three and two units of each, with the same count of M14 and M15 in every row and the same mean
+position over both rows.
 
 The pairs whose mismatch reaches ``z`` share one array and one centroid: M14
 with M15, M1 with M4, and M16 with M17. So do the transconductor pair and its
 tail mirror, and the load M24/M25, whose devices are two fingers of
-2/1 each for that reason. M7, M9 and M30 sit in the sink array
-at the row ends, where their errors move all sinks together and cancel at
-``z``. A pfet tile has an n-tap ring on its body net inside a p-tap ring on
+4/1 each for that reason. M7, M9 and M30 sit in the sink array, where their
+errors move all sinks together and cancel at ``z``. A pfet tile has an n-tap ring on its body net inside a p-tap ring on
 ``vss``, so the common-gate devices keep their wells at their sources (``p``
 and ``n``) and the two cascodes at ``m16d`` and ``m17d``.
 
@@ -98,22 +108,27 @@ the design review of the layout, L1).
 Area and results
 ----------------
 
-The block measures 2659 um2 with the outer ring, against 3000 um2 for the
-specification's row and 1500 um2 for its stretch row. The gates take 828 um2
-of it. The estimate before the layout gave 2734 um2.
+The block measures 2935 um2 with the outer ring, against 3000 um2 for the
+specification's row and 1500 um2 for its stretch row. The gates take 805 um2
+of it. The layout before the tuning range was added measured 2659 um2 for
+828 um2 of gate, in a floorplan of four rows whose widest row held the sinks
+beside the transconductor, and the PMOS bias alone on top.
 
-``signoff run signoff/cccdta.toml`` on the commit that split the load into
-two fingers a device (2026-12-24) ended SIGNOFF PASS. DRC passed in KLayout and
-Magic, LVS matched, and every row held on the extracted netlist at the seven
-corners and over the 40-sample Monte Carlo, with the six planted faults
-caught. Extraction lowered bw_n at tt 125 C from 62.9 MHz to 55.9 MHz and bw_p
-from 293 MHz to 156 MHz. The offset over mismatch reads -1.00 uA at three sigma
-at tt 27 C standalone and -1.01 uA chained. The kit draws the mismatch of each
+``signoff run signoff/cccdta.toml`` on the working tree of the commit that
+brings the tuning range (2026-12-24) ended SIGNOFF PASS. DRC passed in KLayout
+and Magic, LVS matched, and every row held on the extracted netlist at the
+seven corners and over the 40-sample Monte Carlo, with the six planted faults
+caught. The worst figures after extraction are alpha_n 0.9822 (tt -40 C),
+Rp 1.764 kOhm (tt -40 C) to 2.587 kOhm (tt 125 C), gm 0.160 mS (tt 125 C),
+bw_p 173.5 MHz and bw_n 65.8 MHz (tt 125 C, 62.9 MHz and 55.9 MHz before the
+change), the offset -1.171 uA at three sigma at tt 27 C (-1.00 uA before) and
+-1.368 uA at tt -40 C, the chained offset -1.177 uA at tt 27 C, and alpha_n of
+the block driving a second block at tt -40 C 0.9503 at minus three sigma
+(0.964 before). The tune rows read 0.9625 to 0.9915 over the tuning range. The
+supply current is 182 uA to 186 uA. The kit draws the mismatch of each
 instance in turn with no gradient, so the 40-sample figures move with the
 order of the extracted instances, and the common-centroid placement guards
-against gradients that the models do not hold. At tt -40 C the offset reads
-1.41 uA at three sigma over 40 samples (design review of the layout, L3),
-inside the 1.5 uA limit and above the 1.2 uA target.
+against gradients that the models do not hold.
 
 The extracted netlist holds the capacitance of the wiring and no wire
 resistance (``parasitics = "c"``, the default). Magic counts 13.7 fF of n-well

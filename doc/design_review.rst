@@ -508,3 +508,102 @@ with decks and scripts kept in ``study/review_layout``.
      - low
      - None needed for the rows. The layout description gives both figures.
      - ``study/review_layout`` decks.
+
+Review of the tuning-range change
+---------------------------------
+
+A helper that read only the requirements of the tuning range, the specification, the plan and the
+changed circuit hunted faults on 2026-12-24, before the layout was redrawn, with decks kept in
+``study/review_tuning``. It reviewed tuning attempt T2 of *CCCDTA topology study*, section "Tuning
+range" (units at half the current density of attempt 7, a mirror of W/L 56). That attempt did not
+fit the area row, so the netlist of record is attempt T4, whose units run at 0.8 times attempt 7's
+density with a mirror of W/L 26. The covering column says which findings were run again on T4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-T1
+     - T2 at tt -40 C, 40 samples, ``z`` of a block into ``n`` of a second one: alpha_n of the
+       first has a sigma of 1.25% and reads 0.9455 at minus three sigma, under 0.95. The mirror
+       of W/L 56 runs near weak inversion, and its ratio sigma is well above the 0.85% of the
+       mirror of attempt 7.
+     - high
+     - T4's mirror has W/L 26 at 1.4 um. The row still passes with almost no margin.
+     - ``chain_alpha_n_cold`` of ``signoff run signoff/cccdta.toml`` on the working tree of the
+       commit that brings the tuning range: 0.9503 at minus three sigma (0.964 on attempt 7). The
+       study's own 40 samples on the schematic read 0.9531 (*CCCDTA figures of the netlist of
+       record*, Monte Carlo).
+   * - R-T2
+     - T2, same samples: the chained offset reads -1.52 uA at mean minus three sigma at tt -40 C
+       against 1.5 uA, and the standalone offset 1.203 uA at tt 27 C against the 1.2 uA target.
+       The units run at a higher W/L, which raises gm/Id more than their lower current saves.
+     - high
+     - Not fixed. T4 has about the same offset budget (0.387 uA at tt 27 C, 0.450 uA at
+       tt -40 C, against 0.353 uA and 0.410 uA on attempt 7), and the area row leaves no room
+       for more gate area. Lowering gm/Id again gives up the tuning headroom that the change is
+       for.
+     - On T4, signoff's 40 samples read -1.171 uA at tt 27 C and -1.368 uA at tt -40 C, and the
+       study's 40 samples on the schematic 1.36 uA and 1.57 uA (*CCCDTA figures of the netlist
+       of record*). The 500 samples of ``make mc`` are in *CCCDTA offset over the kit's
+       mismatch*. The misses are listed as ``tests:offset_target``.
+   * - R-T3
+     - T2's gate area of 1029 um2 needs about 3300 um2 at the ratio of layout to gate area of the
+       drawn block, over the 3000 um2 row.
+     - medium
+     - T4 keeps 805 um2 of gate, and the units are drawn as two fingers about their drain so
+       that no strip breaks.
+     - The ``area`` row of the signoff run above: 2935 um2.
+   * - R-T4
+     - A one-block loop with ``x`` into ``n`` and 1.5 pF at ``z`` has a phase margin of -6.9
+       degrees at IB1 = 2.5 uA (tt 27 C) and -53 degrees at IB2 = 50 uA, and oscillates with
+       129 mV at ``z``. bw_n is only 10.7 MHz at 2.5 uA, below the loop's unity-gain frequency.
+     - high
+     - Not fixed in the circuit. The port table now says that the loop needs more capacitance at
+       the low end of IB1. The rule over the codes is not yet written.
+     - ``study/review_tuning/loop_xn.sp`` and ``loop_xn_tran.sp`` on T2, and the row
+       ``tests:loop_peaking`` of the pending list, widened to the tuning range. bw_n of T4 after
+       extraction reaches 50 MHz only from 10 uA to 14 uA up (*CCCDTA topology study*).
+   * - R-T5
+     - At IB2 = 2.5 uA the ``ib2`` pin sits at 0.41 V at sf 125 C (T2), under the 0.5 V to 1.0 V
+       over which the bias block of the plan holds its output.
+     - medium
+     - Not fixed. The bias block's compliance row must reach down to the pin's lowest voltage,
+       or the tail mirror must take a longer L at a cost in tail headroom at 50 uA.
+     - On T4 after extraction the pins reach 0.44 V (``ib2``) and 0.50 V (``ib1``) at sf 125 C
+       and 2.5 uA (operating points of 2026-12-24, in the port table). Listed as
+       ``tests:bias_pin_compliance``.
+   * - R-T6
+     - With ``z`` at a second block's input and IB2 = 50 uA, M22 is 52 mV into triode at
+       tt -40 C (T2). The chained gains are unaffected.
+     - medium
+     - None. ``x`` is defined only within about 25 mV of ``vref``, and with ``z`` at a second
+       block's input the pair is fully steered, so the z chain's headroom leaves out the
+       transconductor, as the topology study already does.
+     - The chained rows of the signoff run above.
+   * - R-T7
+     - The ``x`` offset with ``z`` at ``vref`` reads -2.55 uA at tt -40 C and IB2 = 50 uA, and
+       2.28 uA at mean plus three sigma over 40 samples at 20 uA (T2), about 10 mV referred to
+       ``z``.
+     - low
+     - The wider load halves the systematic part at 20 uA on T4 (-0.58 uA at tt 27 C against
+       -0.82 uA). The port table gives it over IB2. No row holds it.
+     - ``tests:x_offset``, which stays.
+   * - R-T8
+     - At IB1 = 50 uA, M27 keeps only 27.7 mV beyond Vdsat at ss 125 C (T2), and M9 53.8 mV at
+       sf 27 C.
+     - low
+     - On T4 the ceiling of the headroom is 35 uA to 45 uA, set by M11 and M27. A wider M28
+       lowers ``vcn`` but costs alpha at 20 uA (attempt T4 with M28 at 1.1/2).
+     - The tuning table of *CCCDTA topology study* and ``tests:ib1_range``.
+   * - R-T9
+     - A block at IB1 = 50 uA driving ``p`` of a block at IB1 = 2.5 uA reads a chord of 0.33 at
+       +-10 uA: the second block takes only about IB1 into a node.
+     - low
+     - A usage rule. The port table states that an input takes at most IB1 in and 1.5 IB1 out.
+     - The port table of *CCCDTA circuit*.

@@ -2,14 +2,14 @@ VERSION 5.8 ;
 MACRO cccdta
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 59.24 BY 44.89 ;
+    SIZE 59.015 BY 49.74 ;
     PIN p 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 30.23 28.63 31.65 30.05 ; 
-                RECT 30.23 28.54 32.735 30.14 ; 
+                RECT 25.23 26.03 26.65 27.45 ; 
+                RECT 25.23 25.94 27.735 27.54 ; 
         END 
     END p 
     PIN n 
@@ -17,8 +17,9 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 42.33 31.83 43.75 33.25 ; 
-                RECT 42.33 31.74 44.835 33.34 ; 
+                RECT 18.43 43.13 19.85 44.55 ; 
+                RECT 47.83 43.13 49.25 44.55 ; 
+                RECT 18.43 43.04 49.25 44.64 ; 
         END 
     END n 
     PIN z 
@@ -26,10 +27,10 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 7.33 20.23 8.75 21.65 ; 
-                RECT 43.53 20.23 44.95 21.65 ; 
-                RECT 54.43 20.23 55.85 21.65 ; 
-                RECT 7.33 20.14 55.85 21.74 ; 
+                RECT 6.13 35.63 7.55 37.05 ; 
+                RECT 42.73 35.63 44.15 37.05 ; 
+                RECT 51.13 35.63 52.55 37.05 ; 
+                RECT 6.13 35.54 52.55 37.14 ; 
         END 
     END z 
     PIN x 
@@ -37,9 +38,9 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 25.33 0.63 26.75 2.05 ; 
-                RECT 52.43 0.63 53.85 2.05 ; 
-                RECT 25.33 0.54 53.85 2.14 ; 
+                RECT 28.33 4.73 29.75 6.15 ; 
+                RECT 50.03 4.73 51.45 6.15 ; 
+                RECT 28.33 4.64 51.45 6.24 ; 
         END 
     END x 
     PIN vref 
@@ -47,8 +48,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 53.33 12.03 54.75 13.45 ; 
-                RECT 53.33 11.94 55.835 13.54 ; 
+                RECT 52.23 23.23 53.65 24.65 ; 
+                RECT 52.23 23.14 54.735 24.74 ; 
         END 
     END vref 
     PIN ib1 
@@ -56,8 +57,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 21.43 3.83 22.85 5.25 ; 
-                RECT 21.43 3.74 23.935 5.34 ; 
+                RECT 29.03 0.93 30.45 2.35 ; 
+                RECT 29.03 0.84 31.535 2.44 ; 
         END 
     END ib1 
     PIN ib2 
@@ -65,8 +66,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 49.53 31.83 50.95 33.25 ; 
-                RECT 49.53 31.74 52.035 33.34 ; 
+                RECT 47.63 22.73 49.05 24.15 ; 
+                RECT 47.63 22.64 50.135 24.24 ; 
         END 
     END ib2 
     PIN vdd 
@@ -74,8 +75,8 @@ MACRO cccdta
         USE POWER ; 
         PORT 
             LAYER met5 ;
-                RECT 10.13 31.03 11.55 32.45 ; 
-                RECT 10.13 30.94 12.635 32.54 ; 
+                RECT 13.73 26.03 15.15 27.45 ; 
+                RECT 13.73 25.94 16.235 27.54 ; 
         END 
     END vdd 
     PIN vss 
@@ -83,53 +84,52 @@ MACRO cccdta
         USE GROUND ; 
         PORT 
             LAYER met5 ;
-                RECT 29.53 16.23 30.95 17.65 ; 
-                RECT 46.43 16.23 47.85 17.65 ; 
-                RECT 53.33 16.23 54.75 17.65 ; 
-                RECT 29.53 16.14 54.75 17.74 ; 
+                RECT 29.43 28.03 30.85 29.45 ; 
+                RECT 45.53 28.03 46.95 29.45 ; 
+                RECT 53.13 28.03 54.55 29.45 ; 
+                RECT 29.43 27.94 54.55 29.54 ; 
         END 
     END vss 
     OBS 
         LAYER li1 ;
-            RECT 0 0 59.24 44.89 ; 
+            RECT 0 0 59.015 49.74 ; 
         LAYER met1 ;
-            RECT 0 0 59.24 44.89 ; 
+            RECT 0 0 59.015 49.74 ; 
         LAYER met2 ;
-            RECT 0 0 59.24 44.89 ; 
+            RECT 0 0 59.015 49.74 ; 
         LAYER met3 ;
-            RECT 0 0 59.24 44.89 ; 
+            RECT 0 0 59.015 49.74 ; 
         LAYER met4 ;
-            RECT 0 0 59.24 44.89 ; 
+            RECT 0 0 59.015 49.74 ; 
         LAYER met5 ;
-            RECT 36.93 28.63 38.35 30.05 ; 
-            RECT 44.93 28.63 46.35 30.05 ; 
-            RECT 51.13 28.63 52.55 30.05 ; 
-            RECT 36.93 28.54 52.55 30.14 ; 
-            RECT 7.93 25.43 9.35 26.85 ; 
-            RECT 16.03 25.43 17.45 26.85 ; 
-            RECT 52.23 25.43 53.65 26.85 ; 
-            RECT 7.93 25.34 53.65 26.94 ; 
-            RECT 7.33 13.93 8.75 15.35 ; 
-            RECT 26.43 13.93 27.85 15.35 ; 
-            RECT 7.33 13.84 27.85 15.44 ; 
-            RECT 16.03 10.73 17.45 12.15 ; 
-            RECT 47.53 10.73 48.95 12.15 ; 
-            RECT 16.03 10.64 48.95 12.24 ; 
-            RECT 14.93 31.83 16.35 33.25 ; 
-            RECT 38.03 31.83 39.45 33.25 ; 
-            RECT 14.93 31.74 39.45 33.34 ; 
-            RECT 47.53 3.83 48.95 5.25 ; 
-            RECT 53.53 3.83 54.95 5.25 ; 
-            RECT 47.53 3.74 54.95 5.34 ; 
-            RECT 27.63 7.53 29.05 8.95 ; 
-            RECT 53.53 7.53 54.95 8.95 ; 
-            RECT 27.63 7.44 54.95 9.04 ; 
-            RECT 12.33 35.03 13.75 36.45 ; 
-            RECT 35.73 35.03 37.15 36.45 ; 
-            RECT 12.33 34.94 37.15 36.54 ; 
-            RECT 11.23 38.23 12.65 39.65 ; 
-            RECT 46.03 38.23 47.45 39.65 ; 
-            RECT 11.23 38.14 47.45 39.74 ; 
+            RECT 35.83 23.83 37.25 25.25 ; 
+            RECT 43.93 23.83 45.35 25.25 ; 
+            RECT 35.83 23.74 45.35 25.34 ; 
+            RECT 7.23 39.93 8.65 41.35 ; 
+            RECT 15.93 39.93 17.35 41.35 ; 
+            RECT 53.13 39.93 54.55 41.35 ; 
+            RECT 7.23 39.84 54.55 41.44 ; 
+            RECT 8.33 29.23 9.75 30.65 ; 
+            RECT 26.33 29.23 27.75 30.65 ; 
+            RECT 8.33 29.14 27.75 30.74 ; 
+            RECT 14.83 32.43 16.25 33.85 ; 
+            RECT 46.73 32.43 48.15 33.85 ; 
+            RECT 14.83 32.34 48.15 33.94 ; 
+            RECT 17.33 20.63 18.75 22.05 ; 
+            RECT 37.43 20.63 38.85 22.05 ; 
+            RECT 17.33 20.54 38.85 22.14 ; 
+            RECT 13.73 14.33 15.15 15.75 ; 
+            RECT 37.43 14.33 38.85 15.75 ; 
+            RECT 13.73 14.24 38.85 15.84 ; 
+            RECT 12.43 11.13 13.85 12.55 ; 
+            RECT 42.73 11.13 44.15 12.55 ; 
+            RECT 12.43 11.04 44.15 12.64 ; 
+            RECT 27.23 7.93 28.65 9.35 ; 
+            RECT 51.13 7.93 52.55 9.35 ; 
+            RECT 27.23 7.84 52.55 9.44 ; 
+            RECT 44.43 15.03 45.85 16.45 ; 
+            RECT 52.33 15.03 53.75 16.45 ; 
+            RECT 44.43 14.94 53.75 16.54 ; 
     END 
 END cccdta 
 END LIBRARY 

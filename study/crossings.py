@@ -20,11 +20,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from cccdta_bench import bench_text, parse_figures  # noqa: E402
 from stitchcells_sim import SimulationError, run_ngspice  # noqa: E402
+import cccdta_tune  # noqa: E402
 
 VDD = 1.8
 SPECIFICATION = ROOT / "signoff" / "cccdta.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "cccdta.toml"
-BENCHES = ("dc", "rin", "gm", "ac", "offset", "supply", "chain", "chain_x")
+BENCHES = ("dc", "rin", "gm", "ac", "offset", "supply", "chain", "chain_x", "tune")
+
+# Benches whose figures a script of signoff's post key picks from the run's output
+POST = {"tune": cccdta_tune.report}
 
 
 @dataclass(frozen=True)
@@ -161,8 +165,10 @@ def run_case(netlist, crossing, bench, folder, names, library=None, decks=ROOT /
     try:
         text = bench_text(deck, netlist, crossing.section, crossing.temperature, vdd=VDD, library=library)
         output = run_ngspice(text, folder, name)
+        if bench in POST:
+            output = POST[bench](output)
         figures = parse_figures(output, names)
-    except SimulationError as error:
+    except (SimulationError, cccdta_tune.TuneError) as error:
         raise CrossingError(f"{bench} at {crossing.name} ({Path(folder) / name}.sp): {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return figures, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime

@@ -78,8 +78,10 @@ def test_rows_of_the_specification_and_ours():
     rows, left_out = crossings.read_rows([crossings.SPECIFICATION, crossings.CONFIGURATION])
     names = {row.name for row in rows}
     assert {"alpha_p", "gm", "bw_n", "offset_corners", "idd", "chain_gm", "chain_offset_corners"} <= names
+    assert {"tune_alpha_least", "tune_alpha_greatest"} <= names
     assert {name for name, _ in left_out} == {"offset", "chain_offset", "chain_alpha_p_cold", "chain_alpha_n_cold",
-                                              "area", "area_stretch"}
+                                              "area", "area_stretch", "offset_cold", "tune_alpha_least_hot",
+                                              "tune_alpha_greatest_hot"}
 
 
 @pytest.mark.parametrize("totals", [{"dc": 9.0, "offset": 4.0, "supply": 4.1, "chain": 20.0},

@@ -85,9 +85,11 @@ def test_port_order_fails(tmp_path):
         compare(view, RECORD, tmp_path / "netgen")
 
 
+# netgen ends in either failure, depending on how it partitions the nets once
+# the lone M28 is left out
 def test_real_finger_wired_as_dummy_fails(tmp_path):
     view = planted(tmp_path, "Xm28_M2 vcn vcn vss vss", "Xm28_M2 vcn vcn vcn vss")
-    with pytest.raises(ViewCheckError, match="do not match"):
+    with pytest.raises(ViewCheckError, match="netgen: Final result: (Netlists do not match|Top level cell failed pin matching)"):
         compare(view, RECORD, tmp_path / "netgen")
 
 

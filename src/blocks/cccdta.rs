@@ -59,29 +59,29 @@ fn group(prefix: &'static str, array: DeviceArray, source: &'static str) -> Grou
 /// Every group of the block, by the devices of the netlist of record
 fn groups() -> Vec<Group> {
     use MosKind::{Nfet, Pfet};
-    let sinks = unit(Nfet, 6150, 3500, 1);
-    let bias = unit(Pfet, 5600, 3350, 1);
+    let sinks = unit(Nfet, 3800, 2900, 2);
+    let bias = unit(Pfet, 3600, 2750, 2);
     let cascode_n = unit(Nfet, 5000, 500, 2);
     let cascode_p = unit(Pfet, 5000, 500, 2);
     vec![
-        // M14 and M15 fold IB1 at fp and fn, M7 is the IB1 diode, M9 and
-        // M30 feed the PMOS and cascode biases
+        // M14 and M15 sink 2.5 IB1 at fp and fn, M7 is the IB1 diode, M9
+        // and M30 feed the PMOS and cascode biases
         group(
             "sinks_",
             array(
                 sinks,
-                &["AAABBBBA", "DBBCCAAE"],
+                &["ABABABC", "CBABDAE"],
                 &[('A', "fp", "ib1"), ('B', "fn", "ib1"), ('C', "ib1", "ib1"), ('D', "gpb", "ib1"), ('E', "vcp", "ib1")],
             ),
             "vss",
         ),
-        // M1 and M4 source 2 IB1 into n and p, M10 is their diode, M27
+        // M1 and M4 source 1.5 IB1 into n and p, M10 is their diode, M27
         // feeds the NMOS cascode bias
         group(
             "bias_",
             array(
                 bias,
-                &["CAABBBBAAD"],
+                &["ABAB", "BCAD"],
                 &[('A', "n", "gpb"), ('B', "p", "gpb"), ('C', "gpb", "gpb"), ('D', "vcn", "gpb")],
             ),
             "vdd",
@@ -105,14 +105,14 @@ fn groups() -> Vec<Group> {
         // n-side mirror M16 and M17, and its cascodes M26 and M20
         group(
             "mirror_",
-            array(unit(Pfet, 5750, 1850, 2), &["ABBA"], &[('A', "m16d", "md"), ('B', "m17d", "md")]),
+            array(unit(Pfet, 5700, 1400, 2), &["ABBA", "BAAB"], &[('A', "m16d", "md"), ('B', "m17d", "md")]),
             "vdd",
         ),
-        group("m26_", array(cascode_p, &["AA"], &[('A', "md", "vcp")]), "m16d"),
-        group("m20_", array(cascode_p, &["AA"], &[('A', "z", "vcp")]), "m17d"),
+        group("m26_", array(cascode_p, &["AAA"], &[('A', "md", "vcp")]), "m16d"),
+        group("m20_", array(cascode_p, &["AAA"], &[('A', "z", "vcp")]), "m17d"),
         // cascode bias diodes M28 and M29
-        group("m28_", array(unit(Nfet, 800, 2000, 1), &["A"], &[('A', "vcn", "vcn")]), "vss"),
-        group("m29_", array(unit(Pfet, 1100, 1000, 1), &["A"], &[('A', "vcp", "vcp")]), "vdd"),
+        group("m28_", array(unit(Nfet, 1000, 2000, 1), &["A"], &[('A', "vcn", "vcn")]), "vss"),
+        group("m29_", array(unit(Pfet, 2600, 1000, 1), &["A"], &[('A', "vcp", "vcp")]), "vdd"),
         // transconductor: pair M22 and M23, load M24 and M25, tail M31 on
         // the IB2 diode M32
         group(
@@ -122,12 +122,12 @@ fn groups() -> Vec<Group> {
         ),
         group(
             "load_",
-            array(unit(Pfet, 2000, 1000, 1), &["ABBA"], &[('A', "od", "od"), ('B', "x", "od")]),
+            array(unit(Pfet, 4000, 1000, 1), &["ABBA"], &[('A', "od", "od"), ('B', "x", "od")]),
             "vdd",
         ),
         group(
             "tail_",
-            array(unit(Nfet, 10_000, 1000, 1), &["ABBA"], &[('A', "ib2", "ib2"), ('B', "tail", "ib2")]),
+            array(unit(Nfet, 10_000, 500, 1), &["ABBA"], &[('A', "ib2", "ib2"), ('B', "tail", "ib2")]),
             "vss",
         ),
     ]
@@ -144,22 +144,22 @@ struct TileSpec {
 fn floorplan() -> Vec<Vec<TileSpec>> {
     use MosKind::{Nfet, Pfet};
     vec![
+        vec![TileSpec { kind: Nfet, body: "vss", cores: &["sinks_"] }],
         vec![
-            TileSpec { kind: Nfet, body: "vss", cores: &["sinks_"] },
+            TileSpec { kind: Pfet, body: "vdd", cores: &["mirror_", "load_"] },
+            TileSpec { kind: Pfet, body: "m16d", cores: &["m26_"] },
             TileSpec { kind: Nfet, body: "vss", cores: &["tail_", "pair_"] },
+        ],
+        vec![
+            TileSpec { kind: Pfet, body: "vdd", cores: &["bias_", "m29_"] },
+            TileSpec { kind: Pfet, body: "m17d", cores: &["m20_"] },
+            TileSpec { kind: Nfet, body: "vss", cores: &["m28_"] },
         ],
         vec![
             TileSpec { kind: Nfet, body: "vss", cores: &["m12_", "m11_"] },
             TileSpec { kind: Pfet, body: "p", cores: &["cgp_"] },
             TileSpec { kind: Pfet, body: "n", cores: &["cgn_"] },
         ],
-        vec![
-            TileSpec { kind: Pfet, body: "vdd", cores: &["mirror_", "load_"] },
-            TileSpec { kind: Pfet, body: "m16d", cores: &["m26_"] },
-            TileSpec { kind: Pfet, body: "m17d", cores: &["m20_"] },
-            TileSpec { kind: Nfet, body: "vss", cores: &["m28_"] },
-        ],
-        vec![TileSpec { kind: Pfet, body: "vdd", cores: &["bias_", "m29_"] }],
     ]
 }
 

@@ -28,6 +28,9 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `python3 designs/cccdta/make_netlist.py designs/cccdta/devices.toml designs/cccdta/cccdta.spice` | types the block's device table out into its netlist of record, one kit instance per finger (a test holds the committed netlist equal to this output) |
 | `python3 study/cccdta_study.py TABLE.toml [--corners ...] [--kinds ...] [--mc N --mc-corner C --mc-kinds single,chain_n]` | outside CI: the topology study's runs of a device table at the corners, chained, and over the kit's mismatch, into `build/study/NAME/results.json` (see the topology study in `doc/`) |
 | `.venv/bin/python study/report.py designs/cccdta/devices.toml build/study/record/results.json --mc ... --run "..."` | writes the figure tables of the netlist of record, `doc/cccdta_figures.rst`, from those results |
+| `python3 study/tuning/tuning.py NETLIST --out DIR [--corners ...] [--points 2.5,5,...] [--workers N]` | outside CI: the tuning-range study of a netlist (the netlist of record, a table's netlist or `signoff extract`'s), IB1 and IB2 swept from 2.5 uA to 50 uA in one ngspice run per corner, with the least and greatest chord, the least Vds - Vdsat of every device at rest and at the chord ends, Rp, bw_n and gm at every point, into `DIR/results.json` |
+| `python3 study/tuning/report.py DIR/results.json NETLIST [--record designs/cccdta/cccdta.spice]` | the table of that study per corner: gains, least margin, the highest IB1 with every device 50 mV beyond Vdsat, the IB1 at which bw_n reaches 50 MHz, and whether gm rises with IB2 (`--record` names the devices of an extracted netlist) |
+| `python3 study/linear_range/run_attempts.py --jobs 2` | outside CI: the three recorded attempts at the linear-range stretch row, over the device table of 9e0169d (see the topology study) |
 
 Both `make` targets first clear `build/gds`, `build/lef` and `build/spice` and run the generator (`cargo run --release --locked --bin stitchcells -- build`). On the first build, cargo fetches the crates pinned in `Cargo.lock` from crates.io into `CARGO_HOME` (`~/.cargo` unless set, and `build/cargo` in CI). `make test` also creates the virtual environment `.venv` from `python/requirements.txt` on first use, with `$(PYTHON)` (python3 by default). `make signoff` judges both configurations even when the first one fails, and fails if either did. Each run leaves its report in `build/signoff/NAME/`.
 
@@ -99,7 +102,7 @@ The sizing test checks the equations against hand figures, in both orders wherev
 
 ## Block benches
 
-The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, and chain, chain_mc and chain_x with a second block as the load) are plain ngspice decks that `signoff run signoff/cccdta.toml` runs, and `doc/cccdta_benches.rst` lists their figures and conditions. `python/cccdta_bench.py` runs a bench outside signoff by putting the kit section, a netlist, the temperature and `.param vdd` after its title line. The bench test runs every bench on `tests/cases/linear_cccdta.spice`, a stand-in of controlled sources with figures known by hand, without the kit, and the agreement test runs the sizing code and the dc, rin and gm benches on the netlist of record at tt 27 C.
+The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, tune, and chain, chain_mc and chain_x with a second block as the load) are plain ngspice decks that `signoff run signoff/cccdta.toml` runs, and `doc/cccdta_benches.rst` lists their figures and conditions. `python/cccdta_bench.py` runs a bench outside signoff by putting the kit section, a netlist, the temperature and `.param vdd` after its title line. The bench test runs every bench on `tests/cases/linear_cccdta.spice`, a stand-in of controlled sources with figures known by hand, without the kit, and the agreement test runs the sizing code and the dc, rin and gm benches on the netlist of record at tt 27 C.
 
 ## Block layout
 
