@@ -76,10 +76,10 @@ def margin_lines(devices, tag):
     return lines
 
 
-def deck(netlist, section, temperature, points, library):
-    devices = transistors(netlist)
-    lines = [
-        "* CCCDTA tuning range",
+def header(title, netlist, section, temperature, library):
+    """Title, kit section, netlist, temperature, supplies and bias sources."""
+    return [
+        f"* {title}",
         f".lib {library} {section}",
         f".include {Path(netlist).resolve()}",
         f".temp {temperature}",
@@ -87,6 +87,12 @@ def deck(netlist, section, temperature, points, library):
         "Vref vref 0 0.9",
         "Iib1 vdd ib1 20u",
         "Iib2 vdd ib2 20u",
+    ]
+
+
+def deck(netlist, section, temperature, points, library):
+    devices = transistors(netlist)
+    lines = header("CCCDTA tuning range", netlist, section, temperature, library) + [
         "Iip 0 p dc 0 ac 0",
         "Iin 0 n dc 0 ac 0",
         "Vzm z zl 0",
@@ -147,15 +153,7 @@ def deck(netlist, section, temperature, points, library):
 
 
 def gm_deck(netlist, section, temperature, points, library):
-    lines = [
-        "* CCCDTA gm against IB2",
-        f".lib {library} {section}",
-        f".include {Path(netlist).resolve()}",
-        f".temp {temperature}",
-        "Vdd vdd 0 1.8",
-        "Vref vref 0 0.9",
-        "Iib1 vdd ib1 20u",
-        "Iib2 vdd ib2 20u",
+    lines = header("CCCDTA gm against IB2", netlist, section, temperature, library) + [
         "Vz z zs 0",
         "Vzs zs vref 0",
         "Vxm x vref 0",
