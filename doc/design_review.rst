@@ -550,9 +550,10 @@ density with a mirror of W/L 26. The covering column says which findings were ru
        for.
      - On T4, signoff's 40 samples read -1.171 uA at tt 27 C and -1.368 uA at tt -40 C, and the
        study's 40 samples on the schematic 1.36 uA and 1.57 uA (*CCCDTA figures of the netlist
-       of record*). ``make mc`` was not run again on T4, so *CCCDTA offset over the kit's
-       mismatch* still holds the 500 samples of attempt 7. The misses are listed as
-       ``tests:offset_target``.
+       of record*). 100 samples a corner of ``python/stitchcells_mc.py`` (*CCCDTA offset over
+       the kit's mismatch*) read 1.17 uA at tt 27 C and 1.38 uA at tt -40 C chained, so the
+       target misses at -40 C alone, as on attempt 7 (1.27 uA). The 500 samples of ``make mc``
+       were not run again. The misses are listed as ``tests:offset_target``.
    * - R-T3
      - T2's gate area of 1029 um2 needs about 3300 um2 at the ratio of layout to gate area of the
        drawn block, over the 3000 um2 row.

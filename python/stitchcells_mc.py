@@ -28,8 +28,8 @@ LIMIT_UA = 1.5
 TARGET_UA = 1.2
 
 # tt 27 C standalone, from CCCDTA figures of the netlist of record
-BUDGET_SIGMA_UA = 0.353
-STUDY_SIGMA_UA = 0.355
+BUDGET_SIGMA_UA = 0.387
+STUDY_SIGMA_UA = 0.427
 STUDY_SAMPLES = 40
 
 
