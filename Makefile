@@ -3,11 +3,16 @@ VENV := .venv
 MC_WORKERS ?= 2
 CROSSINGS_WORKERS ?= 2
 
-.PHONY: views check signoff test venv mc crossings
+.PHONY: views sweep-views check signoff test venv mc crossings
 
 views:
 	rm -rf build/gds build/lef build/spice
 	cargo run --release --locked --bin stitchcells -- build
+
+# The sweep of primitives alone, without the block
+sweep-views:
+	rm -rf build/gds build/lef build/spice
+	cargo run --release --locked --bin stitchcells -- build --cells sweep
 
 # Guard rings and end dummies of every sweep cell and of the block, as built by views
 check:

@@ -93,9 +93,13 @@ the greatest 0.9902 to 0.9915 (table below).
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/cccdta.toml`` on the working tree of the commit that brought the tuning
-range (2026-12-24), which ended SIGNOFF PASS. The same table for commit 429b856, before the change,
-read alpha_n 0.983, Rp 1.401 kOhm, bw_n 56.2 MHz, the offset 1.150 uA and chain_alpha_n_cold 0.964.
+From ``signoff run signoff/cccdta.toml`` on the working tree of the commit that brought the dense
+layout (2026-12-24), which ended SIGNOFF PASS. Before the dense layout, at commit 3e37b59, the same
+run read bw_p 173.5 MHz, bw_n 65.8 MHz, the offset -1.171 uA, offset_cold -1.368 uA, the chained
+offset -1.177 uA, chain_alpha_n_cold 0.9503 and 2935 um2. For commit 429b856, before the tuning
+range, it read alpha_n 0.983, Rp 1.401 kOhm, bw_n 56.2 MHz, the offset 1.150 uA and
+chain_alpha_n_cold 0.964. The 40-sample figures move with the order of the extracted instances,
+which every placement changes (*CCCDTA layout*, section "Area").
 
 =================================== ============ ==================== =========================
 row                                 limit        worst                where
@@ -105,21 +109,21 @@ alpha_n                             0.95 to 1.05 0.9822               tt -40 C
 rp                                  1 to 4       1.764 kOhm           tt -40 C
 rn                                  1 to 4       1.764 kOhm           tt -40 C
 gm                                  0.1 to 0.4   0.160 mS             tt 125 C
-bw_p                                at least 50  173.5 MHz            tt 125 C
-bw_n                                at least 50  65.8 MHz             tt 125 C
-offset (3 sigma, 40 samples)        +-1.5        -1.171 uA            tt 27 C
-offset_cold (3 sigma, 40 samples)   +-1.5        -1.368 uA            tt -40 C
+bw_p                                at least 50  173.0 MHz            tt 125 C
+bw_n                                at least 50  64.0 MHz             tt 125 C
+offset (3 sigma, 40 samples)        +-1.5        1.175 uA             tt 27 C
+offset_cold (3 sigma, 40 samples)   +-1.5        1.356 uA             tt -40 C
 offset_corners                      +-1.5        -0.025 uA            tt -40 C
-area                                at most 3000 2935 um2             whole cell
-area_stretch (stretch)              at most 1500 2935 um2, missed     whole cell
+area                                at most 3000 2149.5 um2           whole cell
+area_stretch (stretch)              at most 1500 2149.5 um2, missed   whole cell
 idd (stretch)                       at most 250  186.4 uA             tt 125 C
 linear_range (stretch)              at most 1    4.65 %, missed       tt -40 C
 chain_alpha_p                       0.95 to 1.05 0.9833               tt -40 C
 chain_alpha_n                       0.95 to 1.05 0.9818               tt -40 C
-chain_offset (3 sigma, 40 samples)  +-1.5        -1.177 uA            tt 27 C
+chain_offset (3 sigma, 40 samples)  +-1.5        1.169 uA             tt 27 C
 chain_offset_corners                +-1.5        -0.040 uA            tt -40 C
 chain_alpha_p_cold (3 sigma)        0.95 to 1.05 0.9844               tt -40 C
-chain_alpha_n_cold (3 sigma)        0.95 to 1.05 0.9503               tt -40 C
+chain_alpha_n_cold (3 sigma)        0.95 to 1.05 0.9539               tt -40 C
 chain_gm                            0.1 to 0.4   0.159 mS             tt 125 C
 tune_alpha_least                    0.95 to 1.05 0.9625               tt -40 C
 tune_alpha_greatest                 0.95 to 1.05 0.9902               tt -40 C

@@ -149,7 +149,9 @@ which we take to be most of the difference. It was not traced further.
 Area
 ----
 
-The drawn block is 2935 um2 with its outer ring, for 805 um2 of gate area (*CCCDTA layout*). Before
-the tuning range was added, ``stitchcells estimate designs/cccdta/floorplan.toml`` gave 2734 um2 for
+The drawn block is 2149.5 um2 with its outer ring, for 805 um2 of gate area (*CCCDTA layout*),
+and 2935 um2 before the dense layout. The gate area that the offset row needs is worked out in
+*Gate area of the CCCDTA's offset row*, and the 1500 um2 stretch row needs a circuit change as well
+as a layout. Before the tuning range was added, ``stitchcells estimate designs/cccdta/floorplan.toml`` gave 2734 um2 for
 the sizes of attempt 7 of the topology study, and the layout drew them in 2659 um2. The floorplan
 file still holds those sizes and was not run again for the present ones.

@@ -609,3 +609,68 @@ density with a mirror of W/L 26. The covering column says which findings were ru
      - low
      - A usage rule. The port table states that an input takes at most IB1 in and 1.5 IB1 out.
      - The port table of *CCCDTA circuit*.
+
+Review of the dense layout
+--------------------------
+
+A helper that read only the specification, the plan, the description of the dense layout, the
+netlist of record, the LEF and the benches hunted faults in the block that ``make views`` wrote at
+22:05 on 2026-12-24 (attempt 3 with the keep-out over the sinks, before the ``vss`` plate), and
+stopped at five, with decks and scripts kept in ``study/review_dense``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The LEF left a metal 5 lane across the whole block over the M14/M15 sinks. A user's
+       5.1 um wire there coupled 2.88 fF into ``fp`` and 1.12 fF into ``fn``, and a 25 MHz clock
+       on it moved Iz by +13.4 uA and -13.9 uA.
+     - high
+     - A ``vss`` plate of metal 5 over the keep-out, tied to a ``vss`` column and offered as
+       part of the ``vss`` pin. ``free_met5.py`` finds no lane across the renewed LEF.
+     - The test ``the_sinks_lie_under_a_vss_plate``, ``a_plate_keeps_clear_of_other_nets_or_is_refused``,
+       and the ``lef`` and ``rebuilt`` items of ``signoff run signoff/cccdta.toml``.
+   * - D2
+     - Two blocks placed at the LEF's pitch break DRC in every orientation: taps 0.25 um apart
+       side by side (difftap.3), metal 5 0.81 um apart in a column, n-wells 1.09 um and metal 3
+       and metal 4 0.21 um apart top to top.
+     - medium
+     - None yet. A halo of half each space costs up to 151 um2 and is not drawn; the layout
+       description tells users what to keep.
+     - ``study/review_dense/drc_tiles.sh``, run outside CI, and the row ``tests:abutment`` of
+       the pending list.
+   * - D3
+     - bw_n reads 64.2 MHz at tt 125 C against 65.8 MHz before the dense layout, under the
+       margin the issue asks. With the gates of M26's end dummies on ``vdd`` it reads 70.5 MHz.
+     - medium
+     - None. Dummies with their gates on a rail are devices that LVS keeps, so the netlist of
+       record would carry them; that change was not made. The plate of D1 lowers bw_n to
+       64.0 MHz.
+     - The ``spec`` item of the signoff run, and the row ``tests:bw_n_layout``.
+   * - D4
+     - Signal metal over the matched pairs other than M14/M15 is not balanced: ``fp`` 7.01 um2
+       over M1 against none over M4, ``z`` 8.80 against 16.33 um2, ``m16d`` 10.49 against
+       8.34 um2 over M16 and M17, metal 4 over 38.1% of M22 against 12.4% of M23.
+     - medium
+     - None. Keep-outs over those arrays left the router no room. The kit models no shift
+       from metal over a channel.
+     - ``study/review_dense/over_channels.py``, run outside CI, and the row
+       ``tests:metal_over_pairs``.
+   * - D5
+     - The fingers next to the end dummies fall on one device of a pair (M14 one of ten, M15
+       none; M4 two, M1 one; M24 two, M25 none). 1 mV on one M14 finger moves Iz by 0.061 uA
+       at tt -40 C, where offset_cold keeps 0.144 uA.
+     - low
+     - None. Units that carry no matched current at every strip end would fix it; the kit
+       cannot simulate the shift of an end finger.
+     - ``study/review_dense/finger_op.sp``, run outside CI. The layout description states it.
+
+Below the five, the review also saw 20 of the 34 dummies off the rails, the ports ``x``, ``vss``
+and ``ib2`` reachable on metal 5 only along their own track, 6.34 fF between ``p`` and ``n``, and
+55.97 fF of wiring on ``fp`` against 58.55 fF on ``fn`` (58.18 fF and 59.53 fF with the plate).

@@ -2,14 +2,14 @@ VERSION 5.8 ;
 MACRO cccdta
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 59.015 BY 49.74 ;
+    SIZE 48.51 BY 44.31 ;
     PIN p 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 25.23 26.03 26.65 27.45 ; 
-                RECT 25.23 25.94 27.735 27.54 ; 
+                RECT 8.905 10.005 10.325 11.425 ; 
+                RECT 8.905 9.915 11.41 11.515 ; 
         END 
     END p 
     PIN n 
@@ -17,9 +17,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 18.43 43.13 19.85 44.55 ; 
-                RECT 47.83 43.13 49.25 44.55 ; 
-                RECT 18.43 43.04 49.25 44.64 ; 
+                RECT 23.905 10.005 25.325 11.425 ; 
+                RECT 23.905 9.915 26.41 11.515 ; 
         END 
     END n 
     PIN z 
@@ -27,10 +26,10 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 6.13 35.63 7.55 37.05 ; 
-                RECT 42.73 35.63 44.15 37.05 ; 
-                RECT 51.13 35.63 52.55 37.05 ; 
-                RECT 6.13 35.54 52.55 37.14 ; 
+                RECT 11.805 13.205 13.225 14.625 ; 
+                RECT 32.605 13.205 34.025 14.625 ; 
+                RECT 45.405 13.205 46.825 14.625 ; 
+                RECT 11.805 13.115 46.825 14.715 ; 
         END 
     END z 
     PIN x 
@@ -38,9 +37,9 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 28.33 4.73 29.75 6.15 ; 
-                RECT 50.03 4.73 51.45 6.15 ; 
-                RECT 28.33 4.64 51.45 6.24 ; 
+                RECT 3.905 26.005 5.325 27.425 ; 
+                RECT 42.905 26.005 44.325 27.425 ; 
+                RECT 3.905 25.915 44.325 27.515 ; 
         END 
     END x 
     PIN vref 
@@ -48,8 +47,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 52.23 23.23 53.65 24.65 ; 
-                RECT 52.23 23.14 54.735 24.74 ; 
+                RECT 44.005 42.005 45.425 43.425 ; 
+                RECT 44.005 41.915 46.51 43.515 ; 
         END 
     END vref 
     PIN ib1 
@@ -57,8 +56,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 29.03 0.93 30.45 2.35 ; 
-                RECT 29.03 0.84 31.535 2.44 ; 
+                RECT 40.305 0.105 41.725 1.525 ; 
+                RECT 40.305 0.015 42.81 1.615 ; 
         END 
     END ib1 
     PIN ib2 
@@ -66,8 +65,8 @@ MACRO cccdta
         USE SIGNAL ; 
         PORT 
             LAYER met5 ;
-                RECT 47.63 22.73 49.05 24.15 ; 
-                RECT 47.63 22.64 50.135 24.24 ; 
+                RECT 40.505 38.805 41.925 40.225 ; 
+                RECT 40.505 38.715 43.01 40.315 ; 
         END 
     END ib2 
     PIN vdd 
@@ -75,8 +74,8 @@ MACRO cccdta
         USE POWER ; 
         PORT 
             LAYER met5 ;
-                RECT 13.73 26.03 15.15 27.45 ; 
-                RECT 13.73 25.94 16.235 27.54 ; 
+                RECT 10.705 18.205 12.125 19.625 ; 
+                RECT 10.705 18.115 13.21 19.715 ; 
         END 
     END vdd 
     PIN vss 
@@ -84,52 +83,53 @@ MACRO cccdta
         USE GROUND ; 
         PORT 
             LAYER met5 ;
-                RECT 29.43 28.03 30.85 29.45 ; 
-                RECT 45.53 28.03 46.95 29.45 ; 
-                RECT 53.13 28.03 54.55 29.45 ; 
-                RECT 29.43 27.94 54.55 29.54 ; 
+                RECT 7.805 32.405 9.225 33.825 ; 
+                RECT 26.405 32.405 27.825 33.825 ; 
+                RECT 38.105 32.405 39.525 33.825 ; 
+                RECT 7.805 32.315 39.525 33.915 ; 
+                RECT 7.805 6.105 9.225 7.525 ; 
+                RECT 2.345 1.04 38.705 8.315 ; 
         END 
     END vss 
     OBS 
         LAYER li1 ;
-            RECT 0 0 59.015 49.74 ; 
+            RECT 0 0 48.51 44.31 ; 
         LAYER met1 ;
-            RECT 0 0 59.015 49.74 ; 
+            RECT 0 0 48.51 44.31 ; 
         LAYER met2 ;
-            RECT 0 0 59.015 49.74 ; 
+            RECT 0 0 48.51 44.31 ; 
         LAYER met3 ;
-            RECT 0 0 59.015 49.74 ; 
+            RECT 0 0 48.51 44.31 ; 
         LAYER met4 ;
-            RECT 0 0 59.015 49.74 ; 
+            RECT 0 0 48.51 44.31 ; 
         LAYER met5 ;
-            RECT 35.83 23.83 37.25 25.25 ; 
-            RECT 43.93 23.83 45.35 25.25 ; 
-            RECT 35.83 23.74 45.35 25.34 ; 
-            RECT 7.23 39.93 8.65 41.35 ; 
-            RECT 15.93 39.93 17.35 41.35 ; 
-            RECT 53.13 39.93 54.55 41.35 ; 
-            RECT 7.23 39.84 54.55 41.44 ; 
-            RECT 8.33 29.23 9.75 30.65 ; 
-            RECT 26.33 29.23 27.75 30.65 ; 
-            RECT 8.33 29.14 27.75 30.74 ; 
-            RECT 14.83 32.43 16.25 33.85 ; 
-            RECT 46.73 32.43 48.15 33.85 ; 
-            RECT 14.83 32.34 48.15 33.94 ; 
-            RECT 17.33 20.63 18.75 22.05 ; 
-            RECT 37.43 20.63 38.85 22.05 ; 
-            RECT 17.33 20.54 38.85 22.14 ; 
-            RECT 13.73 14.33 15.15 15.75 ; 
-            RECT 37.43 14.33 38.85 15.75 ; 
-            RECT 13.73 14.24 38.85 15.84 ; 
-            RECT 12.43 11.13 13.85 12.55 ; 
-            RECT 42.73 11.13 44.15 12.55 ; 
-            RECT 12.43 11.04 44.15 12.64 ; 
-            RECT 27.23 7.93 28.65 9.35 ; 
-            RECT 51.13 7.93 52.55 9.35 ; 
-            RECT 27.23 7.84 52.55 9.44 ; 
-            RECT 44.43 15.03 45.85 16.45 ; 
-            RECT 52.33 15.03 53.75 16.45 ; 
-            RECT 44.43 14.94 53.75 16.54 ; 
+            RECT 5.005 29.205 6.425 30.625 ; 
+            RECT 44.005 29.205 45.425 30.625 ; 
+            RECT 5.005 29.115 45.425 30.715 ; 
+            RECT 2.805 22.805 4.225 24.225 ; 
+            RECT 37.705 22.805 39.125 24.225 ; 
+            RECT 2.805 22.715 39.125 24.315 ; 
+            RECT 6.105 35.605 7.525 37.025 ; 
+            RECT 10.705 35.605 12.125 37.025 ; 
+            RECT 31.405 35.605 32.825 37.025 ; 
+            RECT 6.105 35.515 32.825 37.115 ; 
+            RECT 12.905 38.805 14.325 40.225 ; 
+            RECT 22.805 38.805 24.225 40.225 ; 
+            RECT 37.005 38.805 38.425 40.225 ; 
+            RECT 12.905 38.715 38.425 40.315 ; 
+            RECT 22.805 19.605 24.225 21.025 ; 
+            RECT 43.205 19.605 44.625 21.025 ; 
+            RECT 22.805 19.515 44.625 21.115 ; 
+            RECT 15.005 16.405 16.425 17.825 ; 
+            RECT 44.305 16.405 45.725 17.825 ; 
+            RECT 15.005 16.315 45.725 17.915 ; 
+            RECT 4.405 42.005 5.825 43.425 ; 
+            RECT 21.705 42.005 23.125 43.425 ; 
+            RECT 39.205 42.005 40.625 43.425 ; 
+            RECT 4.405 41.915 40.625 43.515 ; 
+            RECT 37.005 35.605 38.425 37.025 ; 
+            RECT 42.205 35.605 43.625 37.025 ; 
+            RECT 37.005 35.515 43.625 37.115 ; 
     END 
 END cccdta 
 END LIBRARY 

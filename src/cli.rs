@@ -18,7 +18,7 @@ use crate::prims::mos::Mos;
 use crate::sweep;
 use crate::tech::Kit;
 
-pub const USAGE: &str = "usage: stitchcells build [--out DIR] [--kit sky130]
+pub const USAGE: &str = "usage: stitchcells build [--cells all|sweep] [--out DIR] [--kit sky130]
        stitchcells sweep [--kit sky130]
        stitchcells mos --kind nfet|pfet --w UM --l UM --fingers N [--tie body|none] [--out DIR] [--kit sky130]
        stitchcells mirror --kind nfet|pfet --w UM --l UM --fingers N --ratio A:B[:C...] --order cc|id
@@ -108,11 +108,18 @@ fn draw(args: &[String]) -> Result<String, String> {
         .ok_or_else(|| "no command given".to_string())?;
     match command.as_str() {
         "build" => {
-            let options = Options::parse(rest, &["out", "kit"])?;
+            let options = Options::parse(rest, &["cells", "out", "kit"])?;
             let out = options.out();
             let mut report = String::new();
-            let block = crate::blocks::cccdta::cell()?;
-            for cell in sweep::cells().into_iter().chain([block]) {
+            // the sweep alone, for work on the primitives that the block's
+            // wiring need not follow
+            let mut cells = sweep::cells();
+            match options.get("cells").unwrap_or("all") {
+                "all" => cells.push(crate::blocks::cccdta::cell()?),
+                "sweep" => {}
+                other => return Err(format!("--cells takes all or sweep, not '{other}'")),
+            }
+            for cell in cells {
                 write_views(&cell, &out).map_err(|e| e.to_string())?;
                 report.push_str(&format!("{:<28} {:>9.3} um2\n", cell.name, cell.area_um2()));
             }

@@ -78,6 +78,22 @@ impl Rect {
     }
 
     /// True where the two share area or an edge
+    /// The area the two share, if any
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let shared = Rect {
+            x0: self.x0.max(other.x0),
+            y0: self.y0.max(other.y0),
+            x1: self.x1.min(other.x1),
+            y1: self.y1.min(other.y1),
+        };
+        (shared.x0 < shared.x1 && shared.y0 < shared.y1).then_some(shared)
+    }
+
+    /// True when the two share an area, not only an edge
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
@@ -186,6 +202,19 @@ mod tests {
         assert!(parse_um("").is_err());
         assert!(parse_um("abc").is_err());
         assert!(parse_um("0.4.2").is_err());
+    }
+
+    #[test]
+    fn shared_area_needs_more_than_an_edge() {
+        let a = Rect::new(0, 0, 100, 100);
+        let b = Rect::new(50, 60, 200, 200);
+        assert_eq!(a.intersection(&b), Some(Rect::new(50, 60, 100, 100)));
+        assert_eq!(b.intersection(&a), Some(Rect::new(50, 60, 100, 100)));
+        let edge = Rect::new(100, 0, 200, 100);
+        assert_eq!(a.intersection(&edge), None);
+        assert!(!a.overlaps(&edge) && a.touches(&edge));
+        assert!(a.overlaps(&b) && b.overlaps(&a));
+        assert_eq!(a.intersection(&Rect::new(300, 300, 400, 400)), None);
     }
 
     #[test]

@@ -130,6 +130,7 @@ pub const NWELL_ENC_PDIFF: Nm = 180; // difftap.8
 pub const NWELL_ENC_NTAP: Nm = 180; // difftap.10
 pub const PTAP_NWELL_SPACE: Nm = 130; // difftap.11
 pub const NWELL_WIDTH: Nm = 840; // nwell.1
+pub const NWELL_SPACE: Nm = 1270; // nwell.2a
 pub const IMPLANT_ENC_DIFF: Nm = 125; // nsd.5a, psd.5a
 pub const IMPLANT_WIDTH: Nm = 380; // nsdm.2, psdm.2
 

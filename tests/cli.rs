@@ -84,6 +84,7 @@ fn options_malformed() {
     assert!(refused(&["build", "--out"]).contains("--out needs a value"));
     assert!(refused(&["build", "--size", "3"]).contains("--size"));
     assert!(refused(&["sweep", "--kit", "nokit"]).contains("nokit"));
+    assert!(refused(&["build", "--cells", "block"]).contains("--cells takes all or sweep, not 'block'"));
 }
 
 #[test]
@@ -118,6 +119,17 @@ fn build_writes_every_sweep_cell() {
     for cell in sweep::cells() {
         assert!(out.has_views(&cell.name), "{} lacks a view", cell.name);
     }
+}
+
+#[test]
+fn build_of_the_sweep_leaves_the_block_out() {
+    let out = Scratch::new("build_sweep");
+    let output = run(&["build", "--cells", "sweep", "--out", out.0.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for cell in sweep::cells() {
+        assert!(out.has_views(&cell.name), "{} lacks a view", cell.name);
+    }
+    assert!(!out.0.join("gds").join("cccdta.gds").exists(), "the block was written");
 }
 
 #[test]

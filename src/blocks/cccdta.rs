@@ -1,33 +1,37 @@
 //! The CCCDTA block. Every group of devices that shares a source is one
 //! device array, with dummies at each strip end and its matched devices in
-//! common-centroid or interdigitated order. Arrays of one body sit in one
-//! tile inside the ring of their kind (a pfet tile also in a p-tap ring),
-//! tiles stand in rows inside one p-tap ring around the whole, and the
-//! p-tap rings are joined on metal 1 across the gaps between them. Signals
-//! rise from their tracks to metal 4 columns and metal 5 trunks over the
-//! tiles.
+//! common-centroid or interdigitated order. The nfet arrays stand in the
+//! substrate of one p-tap ring around the whole block, between p-tap rows
+//! that cross it, and the pfet arrays of one body share one n-well inside
+//! an n-tap ring. Signals rise from their tracks to metal 4 columns and
+//! metal 5 trunks over the tiles.
 //!
 //! The devices and nets are declared here apart from the netlist of record,
 //! so that LVS compares two descriptions.
 
-use crate::blocks::wire::{route_net, Index, Pin};
+use crate::blocks::wire::{candidates, route_net, stack_shapes, Index, Pin};
 use crate::cell::{Cell, MosKind, Shape};
 use crate::geom::{Nm, Rect};
 use crate::prims::array::{ArrayDevice, DeviceArray, SOURCE};
-use crate::prims::guard_ring::{clearance, GuardRing, RingKind};
+use crate::prims::guard_ring::{clearance, tap_row, GuardRing, RingKind};
+use crate::prims::mos::TAP_WIDTH;
 use crate::prims::mos::Mos;
 use crate::tech::*;
 
 pub const NAME: &str = "cccdta";
 pub const PORTS: [&str; 9] = ["p", "n", "z", "x", "vref", "ib1", "ib2", "vdd", "vss"];
 
+/// Devices, by the array and their drains, whose rows of channels no
+/// wiring above metal 3 crosses, so that the folding nodes see the same
+/// metal over M14 as over M15
+const KEEP_CLEAR: [(&str, &[&str]); 1] = [("sinks_", &["fp", "fn"])];
+/// Channel length of the end dummies of the long-channel arrays
+const DUMMY_L: Nm = 500;
 /// Space between the cores of one tile
 const CORE_GAP: Nm = 400;
-/// Space between the outer edges of two tiles, wide enough for the implant
-/// spacing of their p-tap rings
-const TILE_GAP: Nm = 400;
-/// Widest gap that a metal 1 join of two p-tap rings crosses
-const JOIN_REACH: Nm = 2_000;
+/// Space between two tiles side by side, set by the metal 3 that an nfet
+/// array draws up to its edge
+const TILE_GAP: Nm = 300;
 
 /// Devices that share a source, drawn as one device array
 struct Group {
@@ -44,7 +48,9 @@ fn unit(kind: MosKind, w: Nm, l: Nm, fingers: u32) -> Mos {
 
 fn array(unit: Mos, rows: &[&str], devices: &[(char, &str, &str)]) -> DeviceArray {
     let devices = devices.iter().map(|&(c, d, g)| ArrayDevice::new(c, d, g)).collect();
-    DeviceArray::new(unit, rows, devices, 1).expect("block arrays are legal")
+    DeviceArray::new(unit, rows, devices, 1)
+        .and_then(|a| a.with_dummy_length(unit.l.min(DUMMY_L)))
+        .expect("block arrays are legal")
 }
 
 fn group(prefix: &'static str, array: DeviceArray, source: &'static str) -> Group {
@@ -133,32 +139,104 @@ fn groups() -> Vec<Group> {
     ]
 }
 
-/// Arrays of one body inside the ring of their kind, left to right
+/// Columns of lines of cores, as a tile holds its arrays and a row of the
+/// block its tiles
+type Stack<T> = Vec<Vec<Vec<T>>>;
+
+/// Arrays of one body inside the ring of their kind, as columns from the
+/// left, lines from the bottom up and arrays from the left
 struct TileSpec {
     kind: MosKind,
     body: &'static str,
-    cores: &'static [&'static str],
+    columns: Stack<&'static str>,
 }
 
-/// Rows of tiles from the bottom of the block up
-fn floorplan() -> Vec<Vec<TileSpec>> {
+fn tile(kind: MosKind, body: &'static str, columns: &[&[&[&'static str]]]) -> TileSpec {
+    TileSpec {
+        kind,
+        body,
+        columns: columns.iter().map(|c| c.iter().map(|l| l.to_vec()).collect()).collect(),
+    }
+}
+
+/// Where a stack puts each item, lower left corners in the stack's frame
+struct Packed {
+    corners: Stack<(Nm, Nm)>,
+    width: Nm,
+    height: Nm,
+}
+
+/// Items of a line stand side by side on one bottom, lines of a column one
+/// above the other, and columns side by side, each kept from its
+/// neighbours by the greatest space that any two of their items need
+fn pack<T>(stack: &Stack<T>, size: impl Fn(&T) -> (Nm, Nm), space: impl Fn(&T, &T) -> Nm) -> Packed {
+    let widest_space = |a: &[&T], b: &[&T]| -> Nm {
+        a.iter()
+            .flat_map(|x| b.iter().map(|y| space(x, y)))
+            .max()
+            .unwrap_or(0)
+    };
+    let mut corners = Vec::new();
+    let (mut x, mut height) = (0, 0);
+    for (c, column) in stack.iter().enumerate() {
+        if c > 0 {
+            let before: Vec<&T> = stack[c - 1].iter().flatten().collect();
+            let now: Vec<&T> = column.iter().flatten().collect();
+            x += widest_space(&before, &now);
+        }
+        let mut lines = Vec::new();
+        let (mut y, mut width) = (0, 0);
+        for (l, line) in column.iter().enumerate() {
+            if l > 0 {
+                let below: Vec<&T> = column[l - 1].iter().collect();
+                let now: Vec<&T> = line.iter().collect();
+                y += widest_space(&below, &now);
+            }
+            let mut items = Vec::new();
+            let (mut right, mut tallest) = (x, 0);
+            for (i, item) in line.iter().enumerate() {
+                if i > 0 {
+                    right += space(&line[i - 1], item);
+                }
+                items.push((right, y));
+                let (w, h) = size(item);
+                right += w;
+                tallest = tallest.max(h);
+            }
+            width = width.max(right - x);
+            y += tallest;
+            lines.push(items);
+        }
+        corners.push(lines);
+        x += width;
+        height = height.max(y);
+    }
+    Packed {
+        corners,
+        width: x,
+        height,
+    }
+}
+
+/// Rows of the block from the bottom up, each a stack of tiles
+fn floorplan() -> Vec<Stack<TileSpec>> {
     use MosKind::{Nfet, Pfet};
     vec![
-        vec![TileSpec { kind: Nfet, body: "vss", cores: &["sinks_"] }],
+        vec![vec![vec![tile(Nfet, "vss", &[&[&["sinks_"]]])]]],
+        vec![vec![vec![tile(Pfet, "vdd", &[&[&["bias_"], &["load_", "m29_"]], &[&["mirror_"]]])]]],
         vec![
-            TileSpec { kind: Pfet, body: "vdd", cores: &["mirror_", "load_"] },
-            TileSpec { kind: Pfet, body: "m16d", cores: &["m26_"] },
-            TileSpec { kind: Nfet, body: "vss", cores: &["tail_", "pair_"] },
-        ],
-        vec![
-            TileSpec { kind: Pfet, body: "vdd", cores: &["bias_", "m29_"] },
-            TileSpec { kind: Pfet, body: "m17d", cores: &["m20_"] },
-            TileSpec { kind: Nfet, body: "vss", cores: &["m28_"] },
-        ],
-        vec![
-            TileSpec { kind: Nfet, body: "vss", cores: &["m12_", "m11_"] },
-            TileSpec { kind: Pfet, body: "p", cores: &["cgp_"] },
-            TileSpec { kind: Pfet, body: "n", cores: &["cgn_"] },
+            vec![
+                vec![tile(Pfet, "p", &[&[&["cgp_"]]])],
+                vec![tile(Pfet, "m16d", &[&[&["m26_"]]]), tile(Nfet, "vss", &[&[&["m12_"]]])],
+            ],
+            vec![
+                vec![tile(Pfet, "n", &[&[&["cgn_"]]])],
+                vec![tile(Nfet, "vss", &[&[&["m11_"]]]), tile(Pfet, "m17d", &[&[&["m20_"]]])],
+            ],
+            vec![
+                vec![tile(Nfet, "vss", &[&[&["tail_", "pair_"]]])],
+                vec![tile(Nfet, "vss", &[&[&["m28_"]]])],
+            ],
         ],
     ]
 }
@@ -167,10 +245,34 @@ fn floorplan() -> Vec<Vec<TileSpec>> {
 struct Tile {
     cell: Cell,
     pins: Vec<Pin>,
-    /// Metal 1 sides of its outer p-tap ring
-    vss_sides: [Rect; 4],
-    /// Everything it draws, wells and implants included
-    extent: Rect,
+    kind: MosKind,
+    body: &'static str,
+    /// The box that taps and other tiles keep out of: the inner edge of a
+    /// ring for nfet cores, the n-well for a pfet tile
+    keep: Rect,
+    /// Channels that the wiring keeps clear of
+    clear: Vec<Rect>,
+}
+
+impl Tile {
+    /// Space from a p-tap to the keep box
+    fn tap_space(&self) -> Nm {
+        match self.kind {
+            MosKind::Nfet => 0,
+            MosKind::Pfet => PTAP_NWELL_SPACE,
+        }
+    }
+}
+
+/// Space between the keep boxes of two tiles side by side: n-wells of
+/// different nets keep the well spacing, anything else the metal 3
+/// spacing with room to spare
+fn tile_space(a: &Tile, b: &Tile) -> Nm {
+    if a.kind == MosKind::Pfet && b.kind == MosKind::Pfet && a.body != b.body {
+        NWELL_SPACE
+    } else {
+        TILE_GAP
+    }
 }
 
 fn rename_map<'a>(group: &'a Group, body: &'a str) -> Vec<(&'a str, &'a str)> {
@@ -201,23 +303,43 @@ fn join_to_ring(cell: &mut Cell, strap: &Rect, ring: &GuardRing) -> bool {
     false
 }
 
+/// The cores of a tile side by side. An nfet tile has no ring of its own:
+/// it stands in the block's substrate between p-tap rows. A pfet tile has
+/// an n-tap ring on its body.
 fn build_tile(spec: &TileSpec, all: &[Group]) -> Result<Tile, String> {
     let mut cell = Cell::new("tile");
     let mut pins: Vec<Pin> = Vec::new();
     let mut straps: Vec<Rect> = Vec::new();
-    let mut x = 0;
-    for name in spec.cores {
+    let mut clear: Vec<Rect> = Vec::new();
+    let mut cores = Vec::new();
+    for name in spec.columns.iter().flatten().flatten() {
         let group = all
             .iter()
             .find(|g| g.prefix == *name)
             .ok_or_else(|| format!("no group {name}"))?;
         let core = group.array.core();
         let bbox = core.bbox().ok_or("an empty core")?;
-        let (dx, dy) = (x - bbox.x0, -bbox.y0);
+        cores.push((group, core, bbox));
+    }
+    let by_name = |name: &&str| cores.iter().position(|(g, ..)| g.prefix == *name).expect("every core was built");
+    let indices: Stack<usize> = spec
+        .columns
+        .iter()
+        .map(|c| c.iter().map(|l| l.iter().map(by_name).collect()).collect())
+        .collect();
+    let packed = pack(&indices, |&i| (cores[i].2.width(), cores[i].2.height()), |_, _| CORE_GAP);
+    for (index, &(x, y)) in indices.iter().flatten().flatten().zip(packed.corners.iter().flatten().flatten()) {
+        let (group, core, bbox) = &cores[*index];
+        let (dx, dy) = (x - bbox.x0, y - bbox.y0);
         let map = rename_map(group, spec.body);
         let nets: Vec<(String, String)> = core.ports.iter().map(|p| (p.clone(), block_net(p, &map))).collect();
         let nets: Vec<(&str, &str)> = nets.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
-        cell.place(&core, dx, dy, group.prefix, &nets);
+        cell.place(core, dx, dy, group.prefix, &nets);
+        for (prefix, drains) in KEEP_CLEAR {
+            if prefix == group.prefix {
+                clear.extend(channel_rows(core, drains).iter().map(|r| r.translate(dx, dy)));
+            }
+        }
         for pin in &core.pins {
             let net = block_net(&pin.net, &map);
             let rect = pin.rect.translate(dx, dy);
@@ -231,69 +353,206 @@ fn build_tile(spec: &TileSpec, all: &[Group]) -> Result<Tile, String> {
                 rect,
             });
         }
-        x += bbox.width() + CORE_GAP;
     }
 
-    let ring_kind = match spec.kind {
-        MosKind::Nfet => RingKind::Ptap,
-        MosKind::Pfet => RingKind::Ntap,
-    };
-    let ring = GuardRing::new(ring_kind, clearance(&cell), spec.body).map_err(|e| e.to_string())?;
-    // a strap that reaches its ring needs no wiring of its own, but one of
-    // them carries the ring's net to the other tiles
-    let mut joined = false;
-    for strap in &straps {
-        let reached = join_to_ring(&mut cell, strap, &ring);
-        if !reached || !joined {
-            pins.push(Pin {
+    let keep = match spec.kind {
+        MosKind::Nfet => {
+            // sources on vss reach the p-tap rows through the wiring
+            pins.extend(straps.iter().map(|strap| Pin {
                 net: spec.body.to_string(),
                 layer: Layer::Met1,
                 rect: *strap,
-            });
+            }));
+            clearance(&cell)
         }
-        joined |= reached;
-    }
-    ring.draw(&mut cell);
-    let outer = match spec.kind {
-        MosKind::Nfet => ring,
         MosKind::Pfet => {
-            let outer = GuardRing::new(RingKind::Ptap, ring.extent().grow(PTAP_NWELL_SPACE), "vss")
-                .map_err(|e| e.to_string())?;
-            outer.draw(&mut cell);
-            outer
+            let ring = GuardRing::new(RingKind::Ntap, clearance(&cell), spec.body).map_err(|e| e.to_string())?;
+            // a strap that reaches its ring needs no wiring of its own, but
+            // one of them carries the ring's net to the other tiles
+            let mut joined = false;
+            for strap in &straps {
+                let reached = join_to_ring(&mut cell, strap, &ring);
+                if !reached || !joined {
+                    pins.push(Pin {
+                        net: spec.body.to_string(),
+                        layer: Layer::Met1,
+                        rect: *strap,
+                    });
+                }
+                joined |= reached;
+            }
+            ring.draw(&mut cell);
+            ring.extent()
         }
     };
     Ok(Tile {
-        extent: cell.bbox().ok_or("an empty tile")?,
-        vss_sides: outer.met1_sides(),
         cell,
         pins,
+        kind: spec.kind,
+        body: spec.body,
+        keep,
+        clear,
     })
 }
 
-/// Metal 1 across the gap between two facing sides of p-tap rings, over the
-/// length they share
-fn join_sides(a: &Rect, b: &Rect) -> Option<Rect> {
-    let vertical = a.height() > a.width() && b.height() > b.width();
-    let horizontal = a.width() > a.height() && b.width() > b.height();
-    let least = 1_000;
-    if vertical {
-        let (left, right) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
-        let gap = right.x0 - left.x1;
-        let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
-        if gap > 0 && gap <= JOIN_REACH && y1 - y0 >= least {
-            return Some(Rect::new(left.x1, y0, right.x0, y1));
+/// Channels beside a contact column of one of `drains`, under poly of
+/// `gate` or of any net
+fn channels_beside(cell: &Cell, gate: Option<&str>, drains: &[&str]) -> Vec<Rect> {
+    let diffusion: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect();
+    let columns: Vec<Rect> = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Licon && s.net.as_deref().is_some_and(|n| drains.contains(&n)))
+        .map(|s| s.rect)
+        .collect();
+    let reach = LICON_GATE_SPACE + LICON;
+    let mut channels: Vec<Rect> = Vec::new();
+    let polys = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Poly && gate.is_none_or(|g| s.net.as_deref() == Some(g)));
+    for poly in polys {
+        for channel in diffusion.iter().filter_map(|d| poly.rect.intersection(d)) {
+            let beside = columns.iter().any(|c| {
+                let left = channel.x0 - c.x1;
+                let right = c.x0 - channel.x1;
+                c.y0 < channel.y1 && channel.y0 < c.y1 && ((0..=reach).contains(&left) || (0..=reach).contains(&right))
+            });
+            if beside && !channels.contains(&channel) {
+                channels.push(channel);
+            }
         }
     }
-    if horizontal {
-        let (low, high) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
-        let gap = high.y0 - low.y1;
-        let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
-        if gap > 0 && gap <= JOIN_REACH && x1 - x0 >= least {
-            return Some(Rect::new(x0, low.y1, x1, high.y0));
+    channels
+}
+
+/// Channels of the devices on `drains`, merged into one box for each row
+fn channel_rows(core: &Cell, drains: &[&str]) -> Vec<Rect> {
+    let mut rows: Vec<Rect> = Vec::new();
+    for channel in channels_beside(core, None, drains) {
+        match rows.iter_mut().find(|r| r.y0 == channel.y0 && r.y1 == channel.y1) {
+            Some(row) => *row = row.union(&channel),
+            None => rows.push(channel),
         }
     }
-    None
+    rows
+}
+
+/// Area of the union of `rects`, in nm2
+fn union_area(rects: &[Rect]) -> i128 {
+    let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort_unstable();
+    xs.dedup();
+    let mut area = 0i128;
+    for pair in xs.windows(2) {
+        let (a, b) = (pair[0], pair[1]);
+        let mut spans: Vec<(Nm, Nm)> = rects.iter().filter(|r| r.x0 <= a && b <= r.x1).map(|r| (r.y0, r.y1)).collect();
+        spans.sort_unstable();
+        let mut covered = 0i128;
+        let mut reach = Nm::MIN;
+        for (y0, y1) in spans {
+            let start = y0.max(reach);
+            if y1 > start {
+                covered += (y1 - start) as i128;
+            }
+            reach = reach.max(y1);
+        }
+        area += covered * (b - a) as i128;
+    }
+    area
+}
+
+/// Metal 1 to metal 5 of `net` over the channels of the device with gate
+/// `gate` and drain `drain`, in um2, each layer counted once. A device or
+/// net that the cell does not hold is an error.
+pub fn metal_over(cell: &Cell, (gate, drain): (&str, &str), net: &str) -> Result<f64, String> {
+    let channels = channels_beside(cell, Some(gate), &[drain]);
+    if channels.is_empty() {
+        return Err(format!("no channel under {gate} beside a column of {drain}"));
+    }
+    if !cell.shapes.iter().any(|s| s.net.as_deref() == Some(net)) {
+        return Err(format!("no shape of net {net}"));
+    }
+    let mut total = 0i128;
+    for layer in [Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
+        let over: Vec<Rect> = cell
+            .net_shapes(net, layer)
+            .flat_map(|s| channels.iter().filter_map(move |c| s.rect.intersection(c)))
+            .collect();
+        total += union_area(&over);
+    }
+    Ok(total as f64 / 1e6)
+}
+
+/// True when two loads differ by at most `share` of the greater
+pub fn balanced(a: f64, b: f64, share: f64) -> bool {
+    (a - b).abs() <= share * a.max(b)
+}
+
+/// A metal 5 plate on vss over the channels that the wiring keeps clear,
+/// so that no wire of a user's runs over them, tied by a via 4 to the
+/// nearest metal 4 column of vss that it can reach. The plate gives way
+/// to the metal 5 of other nets above and below it, and the gap left is
+/// narrower than a wire with its spacing.
+fn shield(block: &Cell, area: Rect) -> Result<Vec<Shape>, String> {
+    let index = Index::new(block);
+    let mut area = area;
+    // metal 5 of vss that the plate does not reach would stand too close to
+    // it, so it counts as another net's
+    let others: Vec<Rect> = block
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Met5 && (s.net.as_deref() != Some("vss") || !s.rect.overlaps(&area)))
+        .map(|s| s.rect)
+        .collect();
+    // above and below first, then at the sides
+    let across = |o: &Rect, a: &Rect| o.x0 < a.x1 && a.x0 < o.x1;
+    let first = area;
+    for other in others.iter().filter(|o| across(o, &first)) {
+        if other.center_y() > area.center_y() {
+            area.y1 = area.y1.min(other.y0 - MET5_SPACE);
+        } else {
+            area.y0 = area.y0.max(other.y1 + MET5_SPACE);
+        }
+    }
+    let rows = area;
+    for other in others.iter().filter(|o| !across(o, &rows)) {
+        if other.y0 < area.y1 + MET5_SPACE && area.y0 - MET5_SPACE < other.y1 {
+            if other.center_x() > area.center_x() {
+                area.x1 = area.x1.min(other.x0 - MET5_SPACE);
+            } else {
+                area.x0 = area.x0.max(other.x1 + MET5_SPACE);
+            }
+        }
+    }
+    if area.height() < MET5_WIDTH {
+        return Err(format!("the shield over {area} is narrower than metal 5"));
+    }
+    let mut columns: Vec<Rect> = block
+        .net_shapes("vss", Layer::Met4)
+        .map(|s| s.rect)
+        .filter(|c| c.y0 < area.y1 - VIA4 && area.y0 + VIA4 < c.y1)
+        .collect();
+    let distance = |c: &Rect| (c.x0 - area.x1).max(area.x0 - c.x1).max(0);
+    columns.sort_by_key(distance);
+    let reach = VIA4 / 2 + MET5_ENC_VIA4;
+    for column in columns {
+        let x = column.center_x();
+        let plate = area.union(&Rect::new(x - reach, area.y0, x + reach, area.y1));
+        let (lo, hi) = (column.y0.max(area.y0) + reach, column.y1.min(area.y1) - reach);
+        for y in candidates((lo, hi), (lo + hi) / 2) {
+            let mut shapes = stack_shapes("vss", (x, y), Layer::Met4, Layer::Met5);
+            shapes.push(Shape {
+                layer: Layer::Met5,
+                rect: plate,
+                net: Some("vss".to_string()),
+            });
+            if index.clear_all(&shapes) {
+                return Ok(shapes);
+            }
+        }
+    }
+    Err(format!("no metal 4 column of vss reaches the shield over {area}"))
 }
 
 /// Wiring of every net in the order given, with the label of each port on
@@ -304,8 +563,12 @@ fn wire(
     pins: &[Pin],
     nets: &[String],
     bounds: Rect,
+    clear: &[Rect],
 ) -> Result<(Vec<Shape>, Vec<(String, (Layer, Rect))>), (usize, String)> {
     let mut index = Index::new(block);
+    for area in clear {
+        index.keep_out(*area);
+    }
     let mut wired: Vec<Shape> = Vec::new();
     let mut labels = Vec::new();
     for (position, net) in nets.iter().enumerate() {
@@ -327,55 +590,112 @@ pub fn cell() -> Result<Cell, String> {
     block.ports = PORTS.map(String::from).to_vec();
     block.pin_layer = Some(Layer::Met5);
     let mut pins: Vec<Pin> = Vec::new();
-    let mut sides: Vec<(usize, Rect)> = Vec::new();
 
-    // rows of tiles, each row centred over the widest
-    let mut rows: Vec<Vec<Tile>> = Vec::new();
+    let mut rows: Vec<(Stack<Tile>, Packed)> = Vec::new();
     for specs in floorplan() {
-        let mut row = Vec::new();
-        for spec in &specs {
-            row.push(build_tile(spec, &all)?);
+        let mut row: Stack<Tile> = Vec::new();
+        for column in &specs {
+            let mut lines = Vec::new();
+            for line in column {
+                lines.push(line.iter().map(|spec| build_tile(spec, &all)).collect::<Result<Vec<_>, _>>()?);
+            }
+            row.push(lines);
         }
-        rows.push(row);
+        let packed = pack(&row, |t| (t.keep.width(), t.keep.height()), tile_space);
+        rows.push((row, packed));
     }
-    let row_width = |row: &[Tile]| -> Nm {
-        row.iter().map(|t| t.extent.width()).sum::<Nm>() + TILE_GAP * (row.len() as Nm - 1)
-    };
-    let widest = rows.iter().map(|r| row_width(r)).max().unwrap_or(0);
+
+    // a row with a well keeps the well's space from the p-taps on every side
+    let margin = |row: &Stack<Tile>| row.iter().flatten().flatten().map(Tile::tap_space).max().unwrap_or(0);
+    let widest = rows.iter().map(|(row, packed)| packed.width + 2 * margin(row)).max().unwrap_or(0);
+
+    // rows from the bottom up, each centred and standing on a p-tap row,
+    // which for the lowest row is the outer ring
     let mut y = 0;
-    for row in &rows {
-        let height = row.iter().map(|t| t.extent.height()).max().unwrap_or(0);
-        let mut x = ((widest - row_width(row)) / 2 / GRID) * GRID;
-        for tile in row {
-            let (dx, dy) = (x - tile.extent.x0, y - tile.extent.y0);
+    let mut tap_rows: Vec<Nm> = Vec::new();
+    let mut wells_below: Vec<Rect> = Vec::new();
+    let mut clear: Vec<Rect> = Vec::new();
+    for (r, (row, packed)) in rows.iter().enumerate() {
+        if r > 0 {
+            tap_rows.push(y);
+            y += TAP_WIDTH;
+        }
+        let side = margin(row);
+        let x0 = ((widest - packed.width) / 2 / GRID) * GRID;
+        let placed: Vec<(&Tile, Rect)> = row
+            .iter()
+            .flatten()
+            .flatten()
+            .zip(packed.corners.iter().flatten().flatten())
+            .map(|(tile, &(x, y))| (tile, Rect::new(x0 + x, y, x0 + x + tile.keep.width(), y + tile.keep.height())))
+            .collect();
+
+        // a well stands the well spacing above any well of the row below
+        let mut bottom = y + side;
+        for (tile, keep) in &placed {
+            if tile.kind != MosKind::Pfet {
+                continue;
+            }
+            for well in &wells_below {
+                if well.x0 < keep.x1 + NWELL_SPACE && keep.x0 < well.x1 + NWELL_SPACE {
+                    bottom = bottom.max(well.y1 + NWELL_SPACE - keep.y0);
+                }
+            }
+        }
+        let mut wells = Vec::new();
+        for (tile, keep) in &placed {
+            let keep = keep.translate(0, bottom);
+            if tile.kind == MosKind::Pfet {
+                wells.push(keep);
+            }
+            let (dx, dy) = (keep.x0 - tile.keep.x0, keep.y0 - tile.keep.y0);
             block.place(&tile.cell, dx, dy, "", &[]);
             pins.extend(tile.pins.iter().map(|p| Pin {
                 rect: p.rect.translate(dx, dy),
                 ..p.clone()
             }));
-            let ring = sides.len();
-            sides.extend(tile.vss_sides.iter().map(|s| (ring, s.translate(dx, dy))));
-            x += tile.extent.width() + TILE_GAP;
+            clear.extend(tile.clear.iter().map(|r| r.translate(dx, dy)));
         }
-        y += height + TILE_GAP;
+        wells_below = wells;
+        y = bottom + packed.height + side;
     }
 
-    // the outer ring, and metal 1 across every gap between p-tap rings
-    let inside = block.bbox().ok_or("an empty block")?.grow(TILE_GAP + IMPLANT_ENC_DIFF);
+    // the outer ring, and the tap rows between its sides
+    let inside = Rect::new(0, 0, widest, y);
     let outer = GuardRing::new(RingKind::Ptap, inside, "vss").map_err(|e| e.to_string())?;
     outer.draw(&mut block);
-    let ring = sides.len();
-    sides.extend(outer.met1_sides().map(|s| (ring, s)));
-    for (i, (ring_a, a)) in sides.iter().enumerate() {
-        for (ring_b, b) in &sides[i + 1..] {
-            if ring_a == ring_b {
-                continue;
-            }
-            if let Some(join) = join_sides(a, b) {
-                block.draw_net(Layer::Met1, join, "vss");
-            }
-        }
+    for &tap_y in &tap_rows {
+        tap_row(&mut block, (inside.x0 - TAP_WIDTH, inside.x1 + TAP_WIDTH), tap_y, true, "vss");
     }
+    pins.push(Pin {
+        net: "vss".to_string(),
+        layer: Layer::Met1,
+        rect: outer.met1_sides()[1],
+    });
+
+    // a track that runs under a keep-out lands its stack beside it, at its
+    // wider end first and at the other one if the net finds no room there
+    let ends: Vec<Option<(Rect, Rect)>> = pins
+        .iter()
+        .map(|pin| {
+            let area = clear.iter().find(|area| pin.rect.overlaps(area))?;
+            let left = Rect::new(pin.rect.x0, pin.rect.y0, area.x0.max(pin.rect.x0), pin.rect.y1);
+            let right = Rect::new(area.x1.min(pin.rect.x1), pin.rect.y0, pin.rect.x1, pin.rect.y1);
+            Some(if left.width() >= right.width() { (left, right) } else { (right, left) })
+        })
+        .collect();
+    let landed = |flipped: &[String]| -> Vec<Pin> {
+        pins.iter()
+            .zip(&ends)
+            .map(|(pin, end)| match end {
+                Some((wider, other)) => Pin {
+                    rect: if flipped.contains(&pin.net) { *other } else { *wider },
+                    ..pin.clone()
+                },
+                None => pin.clone(),
+            })
+            .collect()
+    };
 
     // signal wiring over the tiles, the nets with most tracks first
     let bounds = outer.extent();
@@ -388,25 +708,51 @@ pub fn cell() -> Result<Cell, String> {
     nets.sort_by_key(|net| std::cmp::Reverse(pins.iter().filter(|p| &p.net == net).count()));
 
     // A net that finds no room is wired first on the next try, so that the
-    // nets drawn before it no longer stand in its way
-    let mut tries = 0;
-    let (wired, labels) = loop {
-        match wire(&block, &pins, &nets, bounds) {
-            Ok(done) => break done,
-            Err((failed, message)) => {
-                tries += 1;
-                if tries > nets.len() {
-                    return Err(message);
+    // nets drawn before it no longer stand in its way. When that runs out,
+    // the tracks under a keep-out land at their other end, for one net and
+    // then for more, until one choice of ends wires every net.
+    let movable: Vec<&String> = nets
+        .iter()
+        .filter(|net| ends.iter().zip(&pins).any(|(end, pin)| end.is_some() && &pin.net == *net))
+        .collect();
+    let mut choices: Vec<u32> = (0..1u32 << movable.len()).collect();
+    choices.sort_by_key(|mask| mask.count_ones());
+    let mut first_error = None;
+    let mut done = None;
+    'choices: for mask in choices {
+        let flipped: Vec<String> = movable
+            .iter()
+            .enumerate()
+            .filter(|(i, _)| mask & (1 << i) != 0)
+            .map(|(_, net)| (*net).clone())
+            .collect();
+        let landed_pins = landed(&flipped);
+        let mut order = nets.clone();
+        for _ in 0..=order.len() {
+            match wire(&block, &landed_pins, &order, bounds, &clear) {
+                Ok(wiring) => {
+                    done = Some(wiring);
+                    break 'choices;
                 }
-                let net = nets.remove(failed);
-                nets.insert(0, net);
+                Err((failed, message)) => {
+                    first_error.get_or_insert(message);
+                    let net = order.remove(failed);
+                    order.insert(0, net);
+                }
             }
         }
+    }
+    let Some((wired, labels)) = done else {
+        return Err(first_error.unwrap_or_else(|| "no net to wire".to_string()));
     };
     for (net, (layer, rect)) in labels {
         block.add_pin(&net, layer, rect);
     }
     block.shapes.extend(wired);
+    if let Some(area) = clear.iter().copied().reduce(|a, b| a.union(&b)) {
+        let plate = shield(&block, area)?;
+        block.shapes.extend(plate);
+    }
     for port in PORTS {
         if !block.pins.iter().any(|p| p.net == port) {
             return Err(format!("port {port} has no pin"));
@@ -474,7 +820,13 @@ mod tests {
     #[test]
     fn every_group_is_placed_once() {
         let all = groups();
-        let placed: Vec<&str> = floorplan().iter().flatten().flat_map(|t| t.cores.iter().copied()).collect();
+        let placed: Vec<&str> = floorplan()
+            .iter()
+            .flatten()
+            .flatten()
+            .flatten()
+            .flat_map(|t| t.columns.iter().flatten().flatten().copied())
+            .collect();
         for group in &all {
             assert_eq!(placed.iter().filter(|p| **p == group.prefix).count(), 1, "{}", group.prefix);
         }
@@ -482,14 +834,124 @@ mod tests {
     }
 
     #[test]
-    fn joins_cross_only_short_gaps_between_facing_sides() {
-        let a = Rect::new(0, 0, 230, 5000);
-        let b = Rect::new(1000, 2000, 1230, 9000);
-        assert_eq!(join_sides(&a, &b), Some(Rect::new(230, 2000, 1000, 5000)));
-        assert_eq!(join_sides(&b, &a), Some(Rect::new(230, 2000, 1000, 5000)));
-        let far = Rect::new(3000, 0, 3230, 5000);
-        assert_eq!(join_sides(&a, &far), None);
-        let short = Rect::new(1000, 4500, 1230, 9000);
-        assert_eq!(join_sides(&a, &short), None);
+    fn a_stack_keeps_the_greatest_space_its_neighbours_need() {
+        // items are (width, height, space they ask of any neighbour)
+        let stack: Stack<(Nm, Nm, Nm)> = vec![
+            vec![vec![(100, 50, 10), (200, 80, 30)], vec![(150, 40, 10)]],
+            vec![vec![(60, 200, 20)]],
+        ];
+        let packed = pack(&stack, |&(w, h, _)| (w, h), |a, b| a.2.max(b.2));
+        let first = &packed.corners[0];
+        assert_eq!(first[0], vec![(0, 0), (130, 0)]);
+        // the second line stands on the taller item, the wider space of the two lines apart
+        assert_eq!(first[1], vec![(0, 110)]);
+        // the second column stands beside the wider line, 30 from it
+        assert_eq!(packed.corners[1][0], vec![(360, 0)]);
+        assert_eq!((packed.width, packed.height), (420, 200));
+    }
+
+    #[test]
+    fn union_area_counts_overlaps_once() {
+        let a = Rect::new(0, 0, 1000, 1000);
+        let b = Rect::new(500, 500, 1500, 1500);
+        assert_eq!(union_area(&[a, b]), 1_750_000);
+        assert_eq!(union_area(&[b, a]), 1_750_000);
+        assert_eq!(union_area(&[a, a]), 1_000_000);
+        assert_eq!(union_area(&[]), 0);
+    }
+
+    /// Two fingers, the left one beside a column of d1 and the right one
+    /// beside d2, with metal 3 of net w over 0.5 um of the left channel
+    fn two_fingers(over_left: Nm) -> Cell {
+        let mut cell = Cell::new("t");
+        cell.draw(Layer::Diff, Rect::new(0, 0, 4000, 1000));
+        cell.draw_net(Layer::Poly, Rect::new(1000, -200, 1500, 1200), "g");
+        cell.draw_net(Layer::Poly, Rect::new(2500, -200, 3000, 1200), "g");
+        cell.draw_net(Layer::Licon, Rect::new(775, 400, 945, 570), "d1");
+        cell.draw_net(Layer::Licon, Rect::new(3055, 400, 3225, 570), "d2");
+        // drawn twice, as overlapping pads are, and counted once
+        cell.draw_net(Layer::Met3, Rect::new(1000, 0, 1000 + over_left, 1000), "w");
+        cell.draw_net(Layer::Met3, Rect::new(1000, 0, 1000 + over_left, 1000), "w");
+        cell
+    }
+
+    #[test]
+    fn metal_is_counted_over_the_drain_own_channels_only() {
+        let cell = two_fingers(500);
+        assert!((metal_over(&cell, ("g", "d1"), "w").unwrap() - 0.5).abs() < 1e-9);
+        assert_eq!(metal_over(&cell, ("g", "d2"), "w").unwrap(), 0.0);
+        // metal past the channel edge is not counted
+        let wide = two_fingers(800);
+        assert!((metal_over(&wide, ("g", "d1"), "w").unwrap() - 0.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_device_or_net_not_drawn_is_an_error() {
+        let cell = two_fingers(500);
+        assert!(metal_over(&cell, ("g", "d1"), "nonet").is_err());
+        assert!(metal_over(&cell, ("g", "nodrain"), "w").is_err());
+        assert!(metal_over(&cell, ("nogate", "d1"), "w").is_err());
+        assert!(metal_over(&Cell::new("empty"), ("g", "d1"), "w").is_err());
+    }
+
+    #[test]
+    fn balance_holds_up_to_its_share_in_both_orders() {
+        assert!(balanced(1.0, 1.049, 0.05));
+        assert!(balanced(1.049, 1.0, 0.05));
+        assert!(!balanced(1.0, 1.06, 0.05));
+        assert!(!balanced(1.06, 1.0, 0.05));
+    }
+
+    /// Metal 5 of another net, kept its space from the plate, stays off the
+    /// channels of M14 and M15
+    #[test]
+    fn the_sinks_lie_under_a_vss_plate() {
+        let block = cell().unwrap();
+        let plates: Vec<Rect> = block
+            .net_shapes("vss", Layer::Met5)
+            .map(|s| s.rect.grow(MET5_SPACE))
+            .collect();
+        for drain in ["fp", "fn"] {
+            let channels = channels_beside(&block, Some("ib1"), &[drain]);
+            assert!(!channels.is_empty(), "no channel beside {drain}");
+            for channel in channels {
+                let covered: Vec<Rect> = plates.iter().filter_map(|p| p.intersection(&channel)).collect();
+                assert_eq!(union_area(&covered), union_area(&[channel]), "{channel} beside {drain}");
+            }
+        }
+    }
+
+    /// A vss column of metal 4 and, above it, a met5 shape of net a over
+    /// the band from y0 to y1
+    fn under_plate(y0: Nm, y1: Nm) -> Cell {
+        let mut cell = Cell::new("t");
+        cell.draw_net(Layer::Met4, Rect::new(0, 0, 400, 20000), "vss");
+        cell.draw_net(Layer::Met5, Rect::new(-5000, y0, 10000, y1), "a");
+        cell
+    }
+
+    #[test]
+    fn a_plate_keeps_clear_of_other_nets_or_is_refused() {
+        let area = Rect::new(-3000, 2000, 3000, 8000);
+        // metal 5 of another net above the area trims the plate
+        let shapes = shield(&under_plate(9000, 10600), area).unwrap();
+        let plate = shapes.iter().filter(|s| s.layer == Layer::Met5).map(|s| s.rect).max_by_key(|r| r.width()).unwrap();
+        assert_eq!(plate.y1, 9000 - MET5_SPACE);
+        assert!(shapes.iter().any(|s| s.layer == Layer::Via4));
+        // squeezed under metal 5 width, or with no column to tie to
+        assert!(shield(&under_plate(2000 + MET5_SPACE + MET5_WIDTH - 10, 20000), area).unwrap_err().contains("narrower"));
+        let mut bare = under_plate(15000, 16600);
+        bare.shapes.retain(|s| s.layer != Layer::Met4);
+        assert!(shield(&bare, area).unwrap_err().contains("no metal 4 column"));
+    }
+
+    #[test]
+    fn folding_nodes_see_the_same_metal_over_both_sinks() {
+        let block = cell().unwrap();
+        for net in ["fp", "fn"] {
+            let m14 = metal_over(&block, ("ib1", "fp"), net).unwrap();
+            let m15 = metal_over(&block, ("ib1", "fn"), net).unwrap();
+            assert!(balanced(m14, m15, 0.05), "{net}: {m14} um2 over M14, {m15} um2 over M15");
+        }
     }
 }

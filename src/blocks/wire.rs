@@ -49,15 +49,36 @@ fn rule(layer: Layer) -> Option<(Nm, bool)> {
 /// Shapes of the layers that wiring draws on, in buckets of a coarse grid
 pub struct Index {
     layers: Vec<(Layer, Vec<Shape>)>,
+    /// Areas that the wiring's own layers, via 3 and up, never cover
+    keepouts: Vec<Rect>,
 }
+
+/// What a keep-out reports as its blocker
+static KEPT_OUT: Shape = Shape {
+    layer: Layer::Met4,
+    rect: Rect { x0: 0, y0: 0, x1: 0, y1: 0 },
+    net: None,
+};
+
+/// Layers that the wiring draws over the tiles and a keep-out holds off
+const OVER: [Layer; 4] = [Layer::Via3, Layer::Met4, Layer::Via4, Layer::Met5];
 
 impl Index {
     pub fn new(cell: &Cell) -> Self {
-        let mut index = Index { layers: Vec::new() };
+        let mut index = Index {
+            layers: Vec::new(),
+            keepouts: Vec::new(),
+        };
         for shape in &cell.shapes {
             index.add(shape.clone());
         }
         index
+    }
+
+    /// Keeps every net's via 3 and metal 4 and 5 off `area`, as over
+    /// matched devices whose neighbours must see the same metal
+    pub fn keep_out(&mut self, area: Rect) {
+        self.keepouts.push(area);
     }
 
     pub fn add(&mut self, shape: Shape) {
@@ -79,6 +100,9 @@ impl Index {
 
     /// The first shape that `rect` comes too close to
     pub fn blocker(&self, layer: Layer, rect: &Rect, net: &str) -> Option<&Shape> {
+        if OVER.contains(&layer) && self.keepouts.iter().any(|area| area.overlaps(rect)) {
+            return Some(&KEPT_OUT);
+        }
         let (space, merges) = rule(layer)?;
         let (_, list) = self.layers.iter().find(|(l, _)| *l == layer)?;
         list.iter().find(|shape| {
@@ -144,7 +168,7 @@ pub struct Wiring {
 }
 
 /// Positions along a span, nearest to `near` first
-fn candidates((lo, hi): (Nm, Nm), near: Nm) -> Vec<Nm> {
+pub fn candidates((lo, hi): (Nm, Nm), near: Nm) -> Vec<Nm> {
     let mut list = Vec::new();
     let mut x = lo.div_euclid(STEP) * STEP;
     while x <= hi {
@@ -385,6 +409,22 @@ mod tests {
         let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), true).unwrap();
         assert_eq!(wiring.label.0, Layer::Met5);
         assert!(wiring.label.1.area() >= MET5_AREA_MIN);
+    }
+
+    #[test]
+    fn a_keep_out_holds_every_net_off_the_upper_layers_only() {
+        let mut index = Index::new(&Cell::new("t"));
+        index.keep_out(Rect::new(0, 0, 4000, 4000));
+        for net in ["a", "b"] {
+            assert!(!index.clear(Layer::Met4, &Rect::new(3900, 0, 4230, 5000), net));
+            assert!(!index.clear(Layer::Via3, &Rect::new(100, 100, 300, 300), net));
+        }
+        assert!(index.clear(Layer::Met4, &Rect::new(4000, 0, 4330, 5000), "a"));
+        assert!(index.clear(Layer::Met3, &Rect::new(100, 100, 3000, 400), "a"));
+        // a track under the keep-out lands its column beside it
+        let pins = [Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(4000, 1000, 7000, 1330) }];
+        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), false).unwrap();
+        assert!(wiring.shapes.iter().filter(|s| s.layer == Layer::Met4).all(|s| s.rect.x0 >= 4000));
     }
 
     #[test]

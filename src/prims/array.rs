@@ -68,6 +68,8 @@ pub struct DeviceArray {
     pub devices: Vec<ArrayDevice>,
     /// Dummy fingers at each end of every strip
     pub dummies: u32,
+    /// Channel length of a dummy, the unit's unless shortened
+    pub dummy_l: Nm,
     pub name: String,
 }
 
@@ -76,6 +78,7 @@ pub struct DeviceArray {
 #[derive(Clone, Debug)]
 struct Finger {
     x: Nm,
+    l: Nm,
     gate: String,
     device: Option<usize>,
 }
@@ -151,6 +154,7 @@ impl DeviceArray {
             nets_suffix(&devices)
         );
         let array = DeviceArray {
+            dummy_l: unit.l,
             unit,
             rows: rows.iter().map(|r| r.to_string()).collect(),
             devices,
@@ -164,6 +168,25 @@ impl DeviceArray {
     pub fn with_name(mut self, name: String) -> Self {
         self.name = name;
         self
+    }
+
+    /// Dummies of channel length `l` instead of the unit's. A long-channel
+    /// unit keeps its neighbours' poly and diffusion with dummies of the
+    /// shortest length that its fingers' spacing already allows.
+    pub fn with_dummy_length(mut self, l: Nm) -> Result<Self, ParamError> {
+        crate::prims::mos::check_length("dummy l", l, MOS_L_MIN, "dummy channel")?;
+        if l > self.unit.l {
+            return Err(param(
+                "dummy l",
+                format!("{} um is longer than the unit's {} um", l as f64 / 1000.0, self.unit.l as f64 / 1000.0),
+            ));
+        }
+        if l != self.unit.l {
+            self.name = format!("{}_dl{l}", self.name);
+        }
+        self.dummy_l = l;
+        self.check_reach()?;
+        Ok(self)
     }
 
     fn device(&self, letter: char) -> usize {
@@ -250,7 +273,6 @@ impl DeviceArray {
 
     /// Fingers and columns of one row, the first strip starting at x = 0
     fn plan_row(&self, row: &str) -> Vec<Strip> {
-        let pitch = self.unit.pitch();
         let l = self.unit.l;
         let n_dummies = self.dummies as usize;
         let mut x0 = 0;
@@ -275,14 +297,22 @@ impl DeviceArray {
             all_fingers.extend(fingers);
             all_fingers.extend(vec![(last, None); n_dummies]);
 
-            let count = all_fingers.len() as Nm;
-            let length = 2 * END_SD + count * l + (count - 1) * INNER_SD;
+            // left edge of each gate, and of the one that would follow the last
+            let lengths: Vec<Nm> = all_fingers
+                .iter()
+                .map(|(_, device)| if device.is_some() { l } else { self.dummy_l })
+                .collect();
+            let mut edges = vec![x0 + END_SD];
+            for length in &lengths {
+                edges.push(edges[edges.len() - 1] + length + INNER_SD);
+            }
+            let length = edges[edges.len() - 1] - INNER_SD + END_SD - x0;
             let column_count = all_nets.len();
             let columns = all_nets
                 .into_iter()
                 .enumerate()
                 .map(|(j, net)| Column {
-                    x: x0 + END_SD - LICON - LICON_GATE_SPACE + j as Nm * pitch,
+                    x: edges[j] - LICON - LICON_GATE_SPACE,
                     net,
                     routed: j >= n_dummies && j < column_count - n_dummies,
                 })
@@ -291,7 +321,8 @@ impl DeviceArray {
                 .into_iter()
                 .enumerate()
                 .map(|(i, (gate, device))| Finger {
-                    x: x0 + END_SD + i as Nm * pitch,
+                    x: edges[i],
+                    l: lengths[i],
                     gate,
                     device,
                 })
@@ -516,11 +547,16 @@ impl DeviceArray {
                     licon.x1 + POLY_ENC_LICON,
                     licon.y1 + POLY_ENC_LICON_END,
                 )
-                .union(&Rect::new(first_finger.x, licon.y0 - POLY_ENC_LICON_END, last_finger.x + l, licon.y1 + POLY_ENC_LICON_END));
+                .union(&Rect::new(
+                    first_finger.x,
+                    licon.y0 - POLY_ENC_LICON_END,
+                    last_finger.x + last_finger.l,
+                    licon.y1 + POLY_ENC_LICON_END,
+                ));
                 cell.draw_net(Layer::Poly, pad, &net);
                 for &i in &dummy_fingers {
-                    let x = strip.fingers[i].x;
-                    cell.draw_net(Layer::Poly, Rect::new(x, pad.y0, x + l, w + POLY_EXT_GATE), &net);
+                    let finger = &strip.fingers[i];
+                    cell.draw_net(Layer::Poly, Rect::new(finger.x, pad.y0, finger.x + finger.l, w + POLY_EXT_GATE), &net);
                 }
                 cell.draw_net(Layer::Licon, licon, &net);
                 dummy_licons.push(licon);
@@ -677,7 +713,7 @@ impl DeviceArray {
                         source,
                         body: BODY.into(),
                         w: self.unit.w,
-                        l: self.unit.l,
+                        l: finger.l,
                     });
                 }
             }
@@ -905,6 +941,32 @@ mod tests {
         assert_eq!(error(&["A"], own("A"), 0), "dummies");
         assert_eq!(error(&["A"], vec![ArrayDevice::new('A', "s", "g")], 1), "devices");
         assert_eq!(error(&["a"], vec![ArrayDevice::new('a', "d", "g")], 1), "devices");
+    }
+
+    #[test]
+    fn short_dummies_keep_the_devices_and_shorten_each_strip_end() {
+        let long = Mos::new(MosKind::Nfet, 420, 1000, 2).unwrap();
+        let full = DeviceArray::new(long, &["AB"], own("AB"), 1).unwrap();
+        let short = full.clone().with_dummy_length(500).unwrap();
+        assert_eq!(short.name, format!("{}_dl500", full.name));
+        let width = |a: &DeviceArray| a.core().bbox_of(&[Layer::Diff]).unwrap().width();
+        assert_eq!(width(&full) - width(&short), 2 * 500);
+        let devices = |a: &DeviceArray| a.devices_in_order();
+        for (before, after) in devices(&full).iter().zip(devices(&short).iter()) {
+            let dummy = before.drain == before.source;
+            assert_eq!(after.l, if dummy { 500 } else { 1000 }, "{}", before.name);
+            assert_eq!((&before.drain, &before.gate, &before.source), (&after.drain, &after.gate, &after.source));
+        }
+    }
+
+    #[test]
+    fn dummy_length_is_refused_past_its_bounds() {
+        let long = Mos::new(MosKind::Nfet, 420, 1000, 2).unwrap();
+        let array = DeviceArray::new(long, &["AB"], own("AB"), 1).unwrap();
+        assert_eq!(array.clone().with_dummy_length(1005).unwrap_err().param, "dummy l");
+        assert_eq!(array.clone().with_dummy_length(MOS_L_MIN - 5).unwrap_err().param, "dummy l");
+        let same = array.clone().with_dummy_length(1000).unwrap();
+        assert_eq!(same, array);
     }
 
     #[test]

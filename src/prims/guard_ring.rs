@@ -171,6 +171,26 @@ impl GuardRing {
     }
 }
 
+/// A horizontal p-tap row across `(x0, x1)` with its inner edge on `y`,
+/// above it when `above` is set. Tap, local interconnect and metal 1 run
+/// the whole span, so a row drawn between the sides of a ring joins them,
+/// and contacts keep clear of the ends.
+pub fn tap_row(cell: &mut Cell, (x0, x1): (Nm, Nm), y: Nm, above: bool, net: &str) -> Rect {
+    let (lo, hi) = if above { (y, y + TAP_WIDTH) } else { (y - TAP_WIDTH, y) };
+    let tap = Rect::new(x0, lo, x1, hi);
+    cell.draw_net(Layer::Tap, tap, net);
+    cell.draw(Layer::Psdm, tap.grow(IMPLANT_ENC_DIFF));
+    cell.draw_net(Layer::Li, Rect::new(x0, lo + LI_INSET, x1, hi - LI_INSET), net);
+    cell.draw_net(Layer::Met1, Rect::new(x0, lo + MET1_INSET, x1, hi - MET1_INSET), net);
+    let cut_y = lo + (TAP_WIDTH - LICON) / 2;
+    for (layer, cut, space) in [(Layer::Licon, LICON, LICON_SPACE), (Layer::Mcon, MCON, MCON_SPACE)] {
+        for x in crate::prims::cuts(x0 + TAP_WIDTH + CORNER_MARGIN, x1 - TAP_WIDTH - CORNER_MARGIN, cut, space) {
+            cell.draw_net(layer, Rect::at(x, cut_y, cut, cut), net);
+        }
+    }
+    tap
+}
+
 /// Inner box of a ring around `cell`: each layer kept at its own rule from
 /// the ring's tap, local interconnect and metal 1 bands. Metal 2 and 3 have
 /// nothing in the ring to keep apart from, and stay inside it.
@@ -222,4 +242,27 @@ pub fn enclose(core: &Cell, kind: MosKind, name: String) -> Cell {
     }
     cell.normalize();
     cell
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_tap_row_spans_its_width_with_contacts_clear_of_its_ends() {
+        let mut cell = Cell::new("t");
+        let tap = tap_row(&mut cell, (0, 10_000), 2_000, true, "vss");
+        assert_eq!(tap, Rect::new(0, 2_000, 10_000, 2_000 + TAP_WIDTH));
+        let mut below = Cell::new("b");
+        assert_eq!(tap_row(&mut below, (0, 10_000), 2_000, false, "vss").y1, 2_000);
+        for layer in [Layer::Tap, Layer::Li, Layer::Met1] {
+            let span = cell.bbox_of(&[layer]).unwrap();
+            assert_eq!((span.x0, span.x1), (0, 10_000), "{layer:?}");
+            assert!(tap.contains(&span), "{layer:?}");
+        }
+        let cuts = cell.bbox_of(&[Layer::Licon, Layer::Mcon]).unwrap();
+        assert!(cuts.x0 >= TAP_WIDTH + CORNER_MARGIN && cuts.x1 <= 10_000 - TAP_WIDTH - CORNER_MARGIN);
+        assert!(cell.shapes.iter().filter(|s| s.layer == Layer::Licon).count() > 10);
+        assert!(cell.bbox_of(&[Layer::Psdm]).unwrap().contains(&tap.grow(IMPLANT_ENC_DIFF)));
+    }
 }
