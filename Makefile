@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 MC_WORKERS ?= 2
 CROSSINGS_WORKERS ?= 2
+CHARACTERISE_WORKERS ?= 2
 
-.PHONY: views sweep-views check signoff test venv mc crossings
+.PHONY: views sweep-views check signoff test venv mc crossings characterise datasheet
 
 views:
 	rm -rf build/gds build/lef build/spice
@@ -47,3 +48,14 @@ $(VENV)/.installed: python/requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
 	touch $@
+
+# Outside CI, the datasheet's sweeps on the extracted netlist of the last signoff run of the block,
+# which must be of this commit with no change to a tracked file
+characterise: venv
+	PYTHONPATH=python $(VENV)/bin/python -m characterise copy --from build/signoff/cccdta
+	PYTHONPATH=python $(VENV)/bin/python -m characterise run --workers $(CHARACTERISE_WORKERS)
+
+# The datasheet's tables and plots from the committed results, without simulating, and the layout picture
+datasheet: views venv
+	$(PYTHON_EXE) python/characterise/layout_picture.py
+	PYTHONPATH=python $(VENV)/bin/python -m characterise datasheet

@@ -1,0 +1,29 @@
+"""Iz into the 1 kOhm load against Ip and against In, at every corner."""
+
+from ..case import Case
+from . import on_grid, read_case, records, scaled
+
+PREFIX = "transfer_"
+INPUT_UA = [float(current) for current in range(-20, 21)]
+
+
+def cases(corners):
+    return [Case(PREFIX + name, "transfer.sp", corner["section"], corner["temp_c"]) for name, corner in corners.items()]
+
+
+def currents(stdout, tag):
+    rows = records(stdout, tag, ("in", "iz"))
+    on_grid([current * 1e6 for current, _ in rows], INPUT_UA, f"the input of {tag}")
+    return [scaled(iz, 1e6) for _, iz in rows]
+
+
+def read(stdout):
+    return {
+        "in_ua": list(INPUT_UA),
+        "iz_from_p_ua": currents(stdout, "iz_from_p"),
+        "iz_from_n_ua": currents(stdout, "iz_from_n"),
+    }
+
+
+def collect(outputs):
+    return {name.removeprefix(PREFIX): read_case(name, output, read) for name, output in outputs.items()}
