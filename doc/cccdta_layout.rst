@@ -337,6 +337,9 @@ LVS matched, and every row held on the extracted netlist at the seven corners an
 The offsets are 40-sample figures and move with the draw (see "Area").
 
 The extracted netlist holds the capacitance of the wiring and no wire resistance
-(``parasitics = "c"``, the default). Magic counts n-well capacitance on ``p`` and ``n`` by area and
+(``parasitics = "c"``, the default). It also counts the diffusion of each end dummy whose
+terminals share one net a second time, so its bandwidths read about 6% (bw_p) and 3% (bw_n) low
+against a netlist that counts each net's diffusion once (*CCCDTA extraction with wire resistance*,
+listed as ``tests:dummy_diffusion``). Magic counts n-well capacitance on ``p`` and ``n`` by area and
 perimeter, and the kit's well diode gives about twice as much (see the design review of the
 layout, L5).
