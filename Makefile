@@ -56,6 +56,11 @@ characterise: venv
 	PYTHONPATH=python $(VENV)/bin/python -m characterise run --workers $(CHARACTERISE_WORKERS)
 
 # The datasheet's tables and plots from the committed results, without simulating, and the layout picture
-datasheet: views venv
+datasheet: views venv symbol-picture
 	$(PYTHON_EXE) python/characterise/layout_picture.py
 	PYTHONPATH=python $(VENV)/bin/python -m characterise datasheet
+
+# The symbol's picture for the datasheet, drawn by xschem from the committed symbol
+.PHONY: symbol-picture
+symbol-picture: venv
+	PYTHONPATH=python $(VENV)/bin/python python/cccdta_xschem.py picture --out doc/cccdta_plots/cccdta_symbol.svg

@@ -233,8 +233,8 @@ drawn over mismatch (alpha_n 0.9822, Rp 1.764 kOhm to 2.587 kOhm, gm 0.160 mS).
 The offset rows failed in attempts 1 and 2 with no change to the circuit. The kit draws each
 instance's mismatch in the order of the extracted netlist, and every placement orders the
 instances anew, so each layout gets a fresh draw of the 40 samples. The study's budget puts the
-offset at tt -40 C, ``z`` at a second block, at 1.391 uA (sigma 0.450 uA), and the 100 samples of
-*CCCDTA offset over the kit's mismatch* read a sigma of 0.448 uA there. Over these draws, the
+offset at tt -40 C, ``z`` at a second block, at 1.391 uA (sigma 0.450 uA), and the 500 samples of
+*CCCDTA offset over the kit's mismatch* read a sigma of 0.462 uA there (1.435 uA). Over these draws, the
 40-sample figure at tt -40 C read 1.356 uA to 1.680 uA, and at tt 27 C 1.171 uA to 1.444 uA. The
 row therefore holds at the expected offset with 7% in hand, which is less than the scatter of a
 40-sample figure (about 11% of sigma), and two of the four placements drawn so far missed it. This

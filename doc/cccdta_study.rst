@@ -126,9 +126,10 @@ the Monte Carlo at tt -40 C) at an estimated 4071 um2. The allocation that the b
 the area limit in hand for the layout, reads 1.29 uA chained at tt -40 C and 1.28 uA at ss -40 C.
 That best figure is inside the 1.5 uA of the specification by 0.21 uA. The 500-sample Monte Carlo of
 attempt 7 (``make mc MC_WORKERS=3`` at 9e0169d) read 1.27 uA chained at tt -40 C and at most
-1.10 uA at every other corner. *CCCDTA offset over the kit's mismatch* now holds 100 samples a corner
-of the netlist of record after the tuning range was added, which read 1.38 uA chained at tt -40 C
-and at most 1.18 uA at every other corner. The sinks' sigma grows as their gm/Id, and their gm/Id is held by the
+1.10 uA at every other corner. *CCCDTA offset over the kit's mismatch* now holds 500 samples a corner
+of the netlist of record after the tuning range was added (``make mc MC_WORKERS=4`` on
+2026-12-25), which read 1.44 uA chained at tt -40 C, 1.21 uA to 1.23 uA at the five corners at
+27 C and 1.02 uA at tt 125 C. The sinks' sigma grows as their gm/Id, and their gm/Id is held by the
 ``n`` side headroom (M11 runs 76 mV to 137 mV beyond Vdsat), so a lower offset at this area needs a
 circuit change in the ``n`` path, not a different allocation.
 

@@ -550,10 +550,10 @@ density with a mirror of W/L 26. The covering column says which findings were ru
        for.
      - On T4, signoff's 40 samples read -1.171 uA at tt 27 C and -1.368 uA at tt -40 C, and the
        study's 40 samples on the schematic 1.36 uA and 1.57 uA (*CCCDTA figures of the netlist
-       of record*). 100 samples a corner of ``python/stitchcells_mc.py`` (*CCCDTA offset over
-       the kit's mismatch*) read 1.17 uA at tt 27 C and 1.38 uA at tt -40 C chained, so the
-       target misses at -40 C alone, as on attempt 7 (1.27 uA). The 500 samples of ``make mc``
-       were not run again. The misses are listed as ``tests:offset_target``.
+       of record*). The 500 samples a corner of ``make mc`` (*CCCDTA offset over the kit's
+       mismatch*, 2026-12-25) read 1.22 uA at tt 27 C and 1.44 uA at tt -40 C chained, so the
+       target misses at every corner but tt 125 C, where attempt 7 missed it at -40 C alone
+       (1.27 uA). The misses are listed as ``tests:offset_target``.
    * - R-T3
      - T2's gate area of 1029 um2 needs about 3300 um2 at the ratio of layout to gate area of the
        drawn block, over the 3000 um2 row.

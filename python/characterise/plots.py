@@ -22,7 +22,7 @@ COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#17becf", "#8
 
 # PNG files of the datasheet, in the order it shows them
 NAMES = (
-    "tuning_resistance", "tuning_gm", "tuning_alpha", "tuning_bandwidth", "transfer", "ac",
+    "tuning_resistance", "tuning_gm", "tuning_alpha", "tuning_bandwidth", "bias", "transfer", "ac",
     "output_resistance", "noise", "gm_range",
 )
 
@@ -153,6 +153,23 @@ def tuning_bandwidth(data, typical):
         _curves(axis, tuning["ib_ua"], {corner: tuning[corner][key] for corner in labels}, labels, True, True)
         _bias_axis(axis, tuning["ib_ua"])
         axis.set(xlabel="IB1 (uA), IB2 = 20 uA", ylabel=f"{name} (MHz)", title=f"-3 dB bandwidth {name} against IB1")
+    axes[0, 1].legend(fontsize=7)
+    return figure
+
+
+def bias(data, typical):
+    section, labels = data["bias"], corner_labels(data)
+    figure, axes = _figure(rows=2)
+    panels = (
+        (axes[0, 0], "vib1_v", "IB1 (uA), IB2 = 20 uA", "V(ib1) (V)", "ib1 pin voltage against IB1"),
+        (axes[0, 1], "vib2_v", "IB2 (uA), IB1 = 20 uA", "V(ib2) (V)", "ib2 pin voltage against IB2"),
+        (axes[1, 0], "idd_ib1_ua", "IB1 (uA), IB2 = 20 uA", "block supply current (uA)", "supply current against IB1"),
+        (axes[1, 1], "idd_ib2_ua", "IB2 (uA), IB1 = 20 uA", "block supply current (uA)", "supply current against IB2"),
+    )
+    for axis, key, xlabel, ylabel, title in panels:
+        _curves(axis, section["ib_ua"], {corner: section[corner][key] for corner in labels}, labels, log_x=True)
+        _bias_axis(axis, section["ib_ua"])
+        axis.set(xlabel=xlabel, ylabel=ylabel, title=title)
     axes[0, 1].legend(fontsize=7)
     return figure
 

@@ -10,8 +10,8 @@ from pathlib import Path
 from .errors import CharacterisationError
 
 SECTIONS = (
-    "generator", "run", "signoff", "corners", "transfer", "tuning", "ac", "output_resistance",
-    "gm_range", "noise", "supply", "quiescent", "offset", "checks",
+    "generator", "run", "signoff", "corners", "transfer", "tuning", "bias", "ac", "output_resistance",
+    "gm_range", "noise", "supply", "quiescent", "offset", "chain", "checks",
 )
 KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -227,6 +227,19 @@ def _check_tuning(tuning, corners, path):
                 _number(_get(fit, key, path + ["fits", corner, figure]), path + ["fits", corner, figure, key])
 
 
+BIAS_CURVES = ("vib1_v", "vp_v", "vn_v", "idd_ib1_ua", "vib2_v", "idd_ib2_ua")
+
+
+def _check_bias(bias, corners, path):
+    _table(bias, path)
+    axis = _axis(_get(bias, "ib_ua", path), path + ["ib_ua"])
+    _same_corners(bias, corners, path, extra=("ib_ua",))
+    for corner in corners:
+        entry = _table(bias[corner], path + [corner])
+        for key in BIAS_CURVES:
+            _along(_get(entry, key, path + [corner]), axis, "ib_ua", path + [corner, key])
+
+
 def _check_ac(entry, path):
     _check_sweep(entry, "freq_hz", ("iz_ip_db", "iz_ip_deg", "iz_in_db", "iz_in_deg", "ix_vz_ms", "ix_vz_deg"),
                  ("temp_c",), path)
@@ -314,6 +327,7 @@ def validate(data):
 
     _check_transfer(data["transfer"], corners, ["transfer"])
     _check_tuning(data["tuning"], corners, ["tuning"])
+    _check_bias(data["bias"], corners, ["bias"])
     _check_conditions(data["ac"], ["ac"], _check_ac)
     _check_conditions(data["output_resistance"], ["output_resistance"], lambda entry, path: _check_sweep(
         entry, "freq_hz", ("z_ohm", "x_ohm"), ("z_1khz_mohm", "x_1khz_mohm"), path))
@@ -324,6 +338,8 @@ def validate(data):
     _check_supply(data["supply"], corners, ["supply"])
     _check_quiescent(data["quiescent"], ["quiescent"])
     _check_offset(data["offset"], ["offset"])
+    _check_conditions(data["chain"], ["chain"], lambda entry, path: _check_sweep(
+        entry, "ib_ua", ("gain", "bw_mhz"), (), path))
     _check_checks(data["checks"], ["checks"])
     return data
 

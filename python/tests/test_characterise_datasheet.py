@@ -125,6 +125,13 @@ def lengthen(path):
 
 FAULTS = {
     "missing section": (remove(["noise"]), "no section 'noise'"),
+    "missing bias section": (remove(["bias"]), "no section 'bias'"),
+    "missing chain section": (remove(["chain"]), "no section 'chain'"),
+    "missing bias figure": (remove(["bias", "fs", "idd_ib2_ua"]), "bias.fs.idd_ib2_ua: is missing"),
+    "missing bias corner": (remove(["bias", "tt_cold"]), "missing \\['tt_cold'\\]"),
+    "bias shorter than its axis": (shorten(["bias", "ss", "vib1_v"]), "holds 4 values along ib_ua of 5"),
+    "chain longer than its axis": (lengthen(["chain", "tt_27", "bw_mhz"]), "holds 4 values along ib_ua of 3"),
+    "garbled chain condition": (assign(["chain", "typical"], {}), "SECTION_TEMP"),
     "missing figure": (remove(["tuning", "tt", "gm_ms"]), "tuning.tt.gm_ms: is missing"),
     "missing scalar figure": (remove(["supply", "ss", "idd_ua"]), "supply.ss.idd_ua: is missing"),
     "missing fit": (remove(["tuning", "fits", "ff", "rn"]), "tuning.fits.ff.rn: is missing"),
@@ -311,6 +318,20 @@ def test_datasheet_is_written_from_the_fixture_and_names_its_runs(generated):
     assert "500 fF of wiring capacitance and no wire resistance" in text
 
 
+def test_datasheet_gives_the_bias_pins_and_the_chain(generated):
+    text = generated[1].read_text()
+    assert ".. list-table:: Bias pin voltages, characterisation run 0123456" in text
+    assert ".. list-table:: Supply current of the block, bias sources not counted" in text
+    assert ".. list-table:: Two blocks in a chain" in text
+    # the fixture's pins run from 0.55 V (ib2 at 2.5 uA) to 0.83 V (ib1 at 50 uA) at every corner,
+    # so the first corner holds both ends
+    assert "the bias pins sit from 0.55 V (at tt 27 C) to 0.83 V (at tt 27 C)" in text
+    chain_block = text[text.index(".. list-table:: Two blocks in a chain"):]
+    chain_block = chain_block[:chain_block.index("\n\n", chain_block.index("* - condition"))]
+    assert chain_block.count("   * - tt 27 C") == 3
+    assert "     - 140" in chain_block
+
+
 def test_datasheet_pin_table_follows_the_subckt_order(generated):
     lines = generated[1].read_text().splitlines()
     start = lines.index(next(line for line in lines if line.startswith("pin ") and "direction" in line))
@@ -378,6 +399,25 @@ def test_datasheet_fails_on_a_missing_layout_picture(tmp_path, capsys):
     assert status == 1
     assert "layout picture" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("content", [None, "<svg></svg>\n", "not a picture\n"])
+def test_datasheet_fails_on_a_missing_or_unnamed_symbol_picture(tmp_path, capsys, content):
+    symbol = tmp_path / "symbol.svg"
+    if content is not None:
+        symbol.write_text(content)
+    out = tmp_path / "doc" / "cccdta_datasheet.rst"
+    status = datasheet.main(["--results", str(FIXTURE), "--out", str(out), "--plots", str(tmp_path / "plots"),
+                             "--layout", str(layout_png(tmp_path)), "--symbol", str(symbol)])
+    assert status == 1
+    assert "symbol picture" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_datasheet_shows_the_committed_symbol(generated):
+    text = generated[1].read_text()
+    assert "cccdta_plots/cccdta_symbol.svg" in text
+    assert "Rendered by xschem" in text
 
 
 def test_results_are_not_changed_by_the_datasheet(tmp_path):

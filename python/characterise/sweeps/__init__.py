@@ -10,7 +10,8 @@ from stitchcells_sim import SimulationError
 from ..errors import CharacterisationError
 
 # the modules in the order of the results file, and the key of a section named otherwise
-MODULES = ("transfer", "tuning", "supply", "quiescent", "offset", "ac", "impedance", "gm_range", "noise")
+MODULES = ("transfer", "tuning", "bias", "supply", "quiescent", "offset", "ac", "impedance", "gm_range", "noise",
+           "chain")
 KEYS = {"impedance": "output_resistance"}
 
 

@@ -1,0 +1,90 @@
+"""Bias pin voltages, input quiescent voltages and the block's supply current against IB1 and IB2."""
+
+from ..case import Case
+from ..errors import CharacterisationError
+from . import figures, on_grid, read_case, records, scaled
+from .tuning import IB_UA, typical
+
+PREFIX = "bias_"
+POINT_PREFIX = "bias_point_"
+POINT_UA = 20
+
+# checks: one point of the sweep against the operating-point deck, whose supply
+# current is read through a probe in the vdd pin rather than as a difference
+VOLTAGE_TOLERANCE_V = 1e-4
+CURRENT_TOLERANCE_UA = 0.05
+CHECKED = (
+    ("vib1_v", "vib1", "V", "the ib1 pin voltage", VOLTAGE_TOLERANCE_V),
+    ("vib2_v", "vib2", "V", "the ib2 pin voltage", VOLTAGE_TOLERANCE_V),
+    ("vp_v", "vp", "V", "the quiescent voltage at p", VOLTAGE_TOLERANCE_V),
+    ("vn_v", "vn", "V", "the quiescent voltage at n", VOLTAGE_TOLERANCE_V),
+    ("idd_ib1_ua", "idd", "uA", "the block's supply current", CURRENT_TOLERANCE_UA),
+)
+
+
+def cases(corners):
+    points = " ".join(f"{current:g}e-6" for current in IB_UA)
+    found = [Case(PREFIX + name, "bias.sp", corner["section"], corner["temp_c"], {"points": points})
+             for name, corner in corners.items()]
+    return found + [Case(POINT_PREFIX + typical(corners), "bias_point.sp", "tt", 27)]
+
+
+def swept(stdout, tag, bias, names):
+    rows = records(stdout, tag, (bias, *names))
+    on_grid([row[0] * 1e6 for row in rows], IB_UA, f"{bias.upper()} of {tag}")
+    return [[row[index + 1] for row in rows] for index in range(len(names))]
+
+
+def read(stdout):
+    vib1, vp, vn, idd_ib1 = swept(stdout, "bias_ib1", "ib1", ("vib1", "vp", "vn", "idd"))
+    vib2, idd_ib2 = swept(stdout, "bias_ib2", "ib2", ("vib2", "idd"))
+    for name, values in (("vib1", vib1), ("vib2", vib2), ("idd over IB1", idd_ib1), ("idd over IB2", idd_ib2)):
+        if any(value <= 0 for value in values):
+            raise CharacterisationError(f"{name} is not positive over IB: {values}")
+    return {
+        "vib1_v": vib1,
+        "vp_v": vp,
+        "vn_v": vn,
+        "idd_ib1_ua": [scaled(value, 1e6) for value in idd_ib1],
+        "vib2_v": vib2,
+        "idd_ib2_ua": [scaled(value, 1e6) for value in idd_ib2],
+    }
+
+
+def collect(outputs):
+    section = {"ib_ua": list(IB_UA)}
+    for name, output in outputs.items():
+        if name.startswith(POINT_PREFIX):
+            continue
+        section[name.removeprefix(PREFIX)] = read_case(name, output, read)
+    return section
+
+
+def point(stdout):
+    return figures(stdout, ["vib1", "vib2", "vp", "vn", "idd"])
+
+
+def checks(section, outputs):
+    points = [name for name in outputs if name.startswith(POINT_PREFIX)]
+    if len(points) != 1:
+        raise CharacterisationError(f"the bias checks need one operating-point case, not {points}")
+    corner = points[0].removeprefix(POINT_PREFIX)
+    if corner not in section:
+        raise CharacterisationError(f"the bias sweep has no corner {corner} to check")
+    reference = read_case(points[0], outputs[points[0]], point)
+    index = IB_UA.index(POINT_UA)
+
+    found = []
+    for key, name, unit, what, tolerance in CHECKED:
+        figure = section[corner][key][index]
+        found.append({
+            "name": f"bias.{key}",
+            "figure": figure,
+            "reference": reference[name],
+            "unit": unit,
+            "how": (f"{what} of the bias sweep at IB1 = IB2 = {POINT_UA} uA at {corner}, against a second "
+                    f"simulation of the operating point alone, in which the block's vdd pin has a probe of its own"),
+            "tolerance": tolerance,
+            "passed": abs(figure - reference[name]) <= tolerance,
+        })
+    return found

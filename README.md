@@ -108,6 +108,10 @@ The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, tune, and ch
 
 `make views` also draws the block, `cccdta`, from the library's device arrays (`src/blocks/cccdta.rs`) and writes its GDS, LEF and SPICE view beside the sweep's. Its LEF is committed as `lef/cccdta.lef`, and `signoff run signoff/cccdta.toml` fails when the rebuilt one differs, so a change that moves the layout commits the new LEF with it (`cp build/lef/cccdta.lef lef/`). The ports are labelled on metal 4 or metal 5 over the block, and `vss` on the outer ring. `make check` runs the layout check on the block too. The floorplan, the wiring and the block's figures after extraction are described in `doc/cccdta_layout.rst`.
 
+## Symbol and testbench
+
+`designs/cccdta/cccdta.sym` is the block's xschem symbol, with its pins in the order of the `.subckt` line of the netlist of record and the directions of the port table in `doc/cccdta_design.rst`. `designs/cccdta/cccdta_tb.sch` places it as the dc bench does, with the kit's tt models, and includes the netlist of record. `python/cccdta_xschem.py check` reads the symbol's pins and compares their order with the `.subckt` line and their directions with the port table, netlists the testbench with `xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc` from its own folder with an empty HOME and no display, checks the instance line that xschem writes, runs it in ngspice and requires every chord of alpha_p within 0.1% of `benches/dc.sp` on the netlist of record at tt 27 C. xschem exits 0 when a symbol is missing, so its `IS MISSING` comment is an error, and any exit status but 0 fails. The test applies `tests/cases/xschem/swap_p_n.patch` and `swap_ib1_ib2.patch` to copies of the symbol, and both must fail. `make symbol-picture` draws `doc/cccdta_plots/cccdta_symbol.svg` with xschem for the datasheet.
+
 ## Tools needed
 
 | tool | version | used for |
@@ -119,6 +123,7 @@ The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, tune, and ch
 | numpy | 2.5.5 | checking the values that `sizing` reads from the raw files |
 | spicelib | 1.6.4 | reading ngspice's raw files and listing a netlist's instances in `sizing` |
 | ngspice | 45 | simulation of views and benches |
+| xschem | 3.4.7 (`xschem` on PATH) | netlisting the block's testbench schematic in `make test` |
 | Magic | | extraction and DRC, called by `signoff` |
 | Netgen | | LVS, called by `signoff`, and the block's view test in `make test` |
 | KLayout | | the kit's DRC deck, called by `signoff` |

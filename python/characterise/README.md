@@ -15,9 +15,9 @@ Each sweep is a module of `sweeps/` with two functions:
   the entries of `checks` that compare one point of them with a hand calculation or a second
   simulation.
 
-`CharacterisationError` lives in `errors.py`. The modules are `transfer`, `tuning`, `supply`,
+`CharacterisationError` lives in `errors.py`. The modules are `transfer`, `tuning`, `bias`, `supply`,
 `quiescent` and `offset` (the last reads the Monte Carlo report and runs no case), and `ac`,
-`impedance`, `gm_range` and `noise`.
+`impedance`, `gm_range`, `noise` and `chain`.
 
 `python -m characterise copy --from DIR` copies the extracted netlist and `report.json` of a
 finished `signoff run` (its `build/signoff/cccdta/`) to `build/characterise/signoff/`, with the
@@ -37,6 +37,7 @@ unit in its key.
 | `corners` | name to `{"section", "temp_c"}` for the seven corners of the specification |
 | `transfer` | corner to `in_ua` (the input current, -20 to 20), `iz_from_p_ua` and `iz_from_n_ua` (Iz into the 1 kOhm load with Ip or In at `in_ua`) |
 | `tuning` | `ib_ua` (2.5 to 50), then corner to `rp_kohm`, `rn_kohm`, `alpha_p`, `alpha_n`, `bw_p_mhz`, `bw_n_mhz` (over IB1 with IB2 = 20 uA) and `gm_ms` (over IB2 with IB1 = 20 uA); `fits` holds corner to `rp`, `rn`, `gm`, each `{"exponent", "at_20ua"}` of a power law fitted over `ib_ua` |
+| `bias` | `ib_ua` (as `tuning`), then corner to `vib1_v`, `vp_v`, `vn_v` and `idd_ib1_ua` over IB1 with IB2 = 20 uA, and `vib2_v` and `idd_ib2_ua` over IB2 with IB1 = 20 uA, where `vib1_v` and `vib2_v` are the bias pin voltages and `idd` is the current into the block's `vdd` pin alone, IB1 and IB2 not counted |
 | `ac` | condition to `section`, `temp_c`, `freq_hz`, `iz_ip_db`, `iz_ip_deg`, `iz_in_db`, `iz_in_deg`, `ix_vz_ms`, `ix_vz_deg` |
 | `output_resistance` | condition to `freq_hz`, `z_ohm`, `x_ohm` (magnitudes) and `z_1khz_mohm`, `x_1khz_mohm` |
 | `gm_range` | condition to `vd_mv` (Vz - vref), `gm_ms`, `gm_at_vref_ms`, `within_1pct_mv` and `within_10pct_mv` (each `[low, high]`) |
@@ -44,6 +45,7 @@ unit in its key.
 | `supply` | corner to `idd_ua`, `psrr_1khz_ua_per_v` and `psrr_10mhz_ua_per_v` (the magnitude of dIz/dVdd) |
 | `quiescent` | `temp_c`, then kit section to `vp_v` and `vn_v` (input voltages with the inputs open) |
 | `offset` | `source` (the title of the Monte Carlo report it is read from), `samples`, and `rows`, each `{"corner", "temp_c", "load", "mean_ua", "sigma_ua"}` |
+| `chain` | condition to `ib_ua` (5, 20, 50, the IB1 and IB2 of both blocks), `gain` (\|Iz/Ip\| at 1 kHz, z of the first block into p of the second, whose z runs through 1 kOhm to vref) and `bw_mhz` (its -3 dB frequency) |
 | `checks` | a list of `{"name", "figure", "reference", "unit", "how", "tolerance", "passed"}`, one for each kind of figure compared with a hand calculation or a second simulation |
 
 A condition is named `SECTION_TEMP`, for example `tt_27`, `tt_125` or `ss_125`.
