@@ -468,14 +468,15 @@ def main(argv=None):
     parser.add_argument("--plots", type=Path, default=PLOTS)
     parser.add_argument("--layout", type=Path, default=LAYOUT,
                         help="picture written by python/characterise/layout_picture.py under $PYTHON_EXE")
-    parser.add_argument("--symbol", type=Path, default=SYMBOL,
-                        help="picture of the xschem symbol written by make symbol-picture")
+    parser.add_argument("--symbol", type=Path, default=None,
+                        help="picture of the xschem symbol written by make symbol-picture (PLOTS/cccdta_symbol.svg)")
     args = parser.parse_args(argv)
 
     # The text is rendered before any file is written, so a failure leaves no half-written datasheet
     try:
         data = results.load(args.results)
-        text = render(data, args.results, args.out, args.plots, args.layout, symbol_path=args.symbol)
+        symbol = args.symbol if args.symbol is not None else args.plots / SYMBOL.name
+        text = render(data, args.results, args.out, args.plots, args.layout, symbol_path=symbol)
         plots.write(data, args.plots, args.results.as_posix())
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(text, encoding="utf-8")

@@ -51,8 +51,11 @@ def generate(folder, data=None, layout=None):
         source = folder / "results.json"
         source.write_text(json.dumps(data))
     out = folder / "doc" / "cccdta_datasheet.rst"
+    symbol = folder / "symbol" / "cccdta_symbol.svg"
+    symbol.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "doc" / "cccdta_plots" / "cccdta_symbol.svg", symbol)
     status = datasheet.main(["--results", str(source), "--out", str(out), "--plots", str(folder / "doc" / "plots"),
-                             "--layout", str(layout or layout_png(folder))])
+                             "--layout", str(layout or layout_png(folder)), "--symbol", str(symbol)])
     return status, out
 
 
@@ -416,7 +419,7 @@ def test_datasheet_fails_on_a_missing_or_unnamed_symbol_picture(tmp_path, capsys
 
 def test_datasheet_shows_the_committed_symbol(generated):
     text = generated[1].read_text()
-    assert "cccdta_plots/cccdta_symbol.svg" in text
+    assert ".. figure:: ../symbol/cccdta_symbol.svg" in text
     assert "Rendered by xschem" in text
 
 
@@ -440,6 +443,7 @@ def test_the_committed_datasheet_is_the_one_its_results_give(tmp_path, monkeypat
     plots_out = tmp_path / "doc" / "cccdta_plots"
     plots_out.mkdir(parents=True)
     shutil.copy(doc / "cccdta_plots" / "layout.png", plots_out / "layout.png")
+    shutil.copy(doc / "cccdta_plots" / "cccdta_symbol.svg", plots_out / "cccdta_symbol.svg")
     out = tmp_path / "doc" / "cccdta_datasheet.rst"
     assert datasheet.main(["--results", "doc/cccdta_characterisation.json", "--out", str(out),
                            "--plots", str(plots_out), "--layout", str(plots_out / "layout.png")]) == 0

@@ -137,6 +137,17 @@ def first_row(text):
     return next(line for line in text.splitlines() if line.startswith("tt 27 C   standalone"))
 
 
+def with_field(row, index, value):
+    """The row with one whitespace-separated field replaced, the corner counting as fields 0 to 2."""
+    fields = row.split()
+    assert index >= 3 and fields[index] != value
+    start = 0
+    for field in fields[:index]:
+        start = row.index(field, start) + len(field)
+    start = row.index(fields[index], start)
+    return row[:start] + value + row[start + len(fields[index]):]
+
+
 @pytest.mark.parametrize("change", [
     lambda text: replaced(text, offset.TITLE, "CCCDTA offset"),
     lambda text: without(text, lambda line: offset.RULE.match(line) is not None),
@@ -144,9 +155,9 @@ def first_row(text):
                          or line.startswith("sf ") or line.startswith("fs ")),
     lambda text: replaced(text, first_row(text), first_row(text).replace("standalone", "alone     ")),
     lambda text: replaced(text, first_row(text), first_row(text).replace("tt 27 C", "tt 27 K")),
-    lambda text: replaced(text, first_row(text), first_row(text).replace("  100  ", "  40   ")),
-    lambda text: replaced(text, first_row(text), "tt 27 C   standalone  100      -0.011   0.4x5"),
-    lambda text: replaced(text, first_row(text), first_row(text).replace("-1.167", "-1.267", 1)),
+    lambda text: replaced(text, first_row(text), with_field(first_row(text), 3, "40")),
+    lambda text: replaced(text, first_row(text), with_field(first_row(text), 5, "0.4x5")),
+    lambda text: replaced(text, first_row(text), with_field(first_row(text), 6, "-1.900")),
     lambda text: replaced(text, "sigma uA", "spread  "),
 ])
 def test_offset_refuses_a_missing_or_garbled_table(change):

@@ -20,6 +20,8 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `make test` | builds every view, then runs `make check`, `cargo test` and the Python tests, with no sign-off |
 | `make check` | the layout check of every sweep cell as `make views` wrote it |
 | `make mc` | outside CI: the 500-sample Monte Carlo of the block's offset Iz at the seven corners of the specification, standalone and chained, in `MC_WORKERS` parallel workers (2 unless set), each running ngspice in a folder of its own under `build/mc/`. It writes the samples to `build/mc/samples.json` and the report `doc/cccdta_mc.rst` (see below) |
+| `make characterise` | outside CI: copies the extracted netlist and `report.json` of the last `make signoff` (`build/signoff/cccdta/`) and runs the sweeps of the datasheet on it in `CHARACTERISE_WORKERS` workers (2 unless set), writing `doc/cccdta_characterisation.json` (see `python/characterise/README.md`); the run of 2d31afd took 190 s of wall time on two cores |
+| `make datasheet` | redraws the layout picture, the symbol picture (`make symbol-picture`) and the plots, and writes `doc/cccdta_datasheet.rst` from the committed results, without simulating |
 | `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |
 | `stitchcells mirror --kind nfet --w 0.42 --l 0.15 --fingers 2 --ratio 1:2 --order cc` | writes the three views of one mirror under `build/` (or `--out DIR`) and prints its name and area, where the unit needs an even finger count and `--dummies N` sets the dummies at each strip end (1 by default) |
 | `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
