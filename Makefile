@@ -64,3 +64,8 @@ datasheet: views venv symbol-picture
 .PHONY: symbol-picture
 symbol-picture: venv
 	PYTHONPATH=python $(VENV)/bin/python python/cccdta_xschem.py picture --out doc/cccdta_plots/cccdta_symbol.svg
+
+# Outside CI, the model's parameter file and its test's fixture from the committed characterisation
+.PHONY: model
+model: venv
+	PYTHONPATH=python $(VENV)/bin/python python/cccdta_model.py write

@@ -67,8 +67,9 @@ port     direction function and range
                    10 uA to 14 uA)
 ``x``    out       Ix = gm (Vz - Vref) out of the pin, gm 0.16 mS to 0.22 mS at IB2 = 20 uA and
                    0.023 mS to 0.49 mS from 2.5 uA to 50 uA. gm stays within 10% of its value at vref
-                   for Vz from about vref - 25 mV to vref + 34 mV, so ``x`` is valid within about
-                   25 mV of ``vref``. With ``z`` at ``vref``, Ix is -0.58 uA at tt 27 C and -0.84 uA
+                   for Vz from vref - 28.9 mV to vref + 37.4 mV at tt 27 C on the dense layout
+                   (*CCCDTA datasheet*, characterisation run 2d31afd), so ``x`` is valid within
+                   about 29 mV of ``vref``. With ``z`` at ``vref``, Ix is -0.58 uA at tt 27 C and -0.84 uA
                    at tt -40 C (-2.41 uA at IB2 = 50 uA)
 ``vref`` in        reference of the transconductor, 0.9 V, a gate only
 ``ib1``  in        IB1 flows into the pin and into the NMOS diode M7. The pin sits at 0.66 V to 0.77 V

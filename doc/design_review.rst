@@ -674,3 +674,51 @@ stopped at five, with decks and scripts kept in ``study/review_dense``.
 Below the five, the review also saw 20 of the 34 dummies off the rails, the ports ``x``, ``vss``
 and ``ib2`` reachable on metal 5 only along their own track, 6.34 fF between ``p`` and ``n``, and
 55.97 fF of wiring on ``fp`` against 58.55 fF on ``fn`` (58.18 fF and 59.53 fF with the plate).
+
+Findings while building the symbol and the model
+------------------------------------------------
+
+No independent review was made of the symbol, the testbench or the Verilog-A model. The rows
+below were found while building them, by swapping every pair of the symbol's pins in turn (36
+netlists of the testbench) and by comparing the model with the transistor level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - The chords of alpha_p alone do not see 5 of the 36 pin swaps of the symbol (``n`` and
+       ``x``, ``n`` and ``ib2``, ``x`` and ``vref``, ``x`` and ``ib2``, ``ib1`` and ``ib2``),
+       which move them by at most 0.019%, because IB1 and IB2 are both 20 uA and ``x`` sits at
+       ``vref`` in the dc bench.
+     - medium
+     - The symbol's pins are read from the file and compared in order with the ``.subckt``
+       line, and the instance line that xschem writes is compared as well. Both catch all 36.
+     - ``python/tests/test_xschem_views.py`` with ``tests/cases/xschem/swap_p_n.patch`` and
+       ``swap_ib1_ib2.patch``.
+   * - V2
+     - The installed OpenVAF-reloaded drops the derivative of a product of three factors with a
+       sum of tanh terms, so Ix vanished from the AC analysis while its DC value was right.
+     - high
+     - Ix is written as two products, with a comment saying why.
+     - ``python/tests/test_cccdta_model.py``, which holds the -3 dB of Ix/Vz and gm of the
+       model within 10% of the transistor level.
+   * - V3
+     - The voltage range of ``x`` is not characterised, because every deck holds ``x`` at
+       ``vref``. The model flags ``x`` more than 20 mV from ``vref``, so ``x`` driving ``n`` in
+       a filter loop is always flagged.
+     - medium
+     - None yet. A sweep of Ix against V(x) in the characterisation would set the range.
+     - None. The datasheet's section "Verilog-A model" states it.
+   * - V4
+     - Rz, Cz, Rx, Cx, the input window of gm and the transconductor's poles were characterised
+       at 20 uA only, and the model scales the poles with gm.
+     - low
+     - None yet. The characterisation's ac, impedance and gm range sweeps would need the bias
+       currents as a second axis.
+     - None. The datasheet's section "Verilog-A model" states it.

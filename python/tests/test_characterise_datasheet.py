@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import shutil
 import struct
 import zlib
@@ -308,13 +309,16 @@ def test_datasheet_is_written_from_the_fixture_and_names_its_runs(generated):
     assert data["run"]["command"] in text
     assert "{{" not in text and "}}" not in text
 
-    # every figure's caption and every table of results names its run
+    # every figure's caption and every table of results names its run, the model's tables the run that the
+    # committed parameter file was written from
+    model_run = "run " + re.search(r"run ([0-9a-f]{7})", MODEL_PARAMETERS.read_text()).group(1)
     blocks = text.split("\n\n")
     for index, block in enumerate(blocks):
         if block.startswith(".. figure::"):
             assert "run" in blocks[index + 1] or "Rendered by" in blocks[index + 1], block
         if block.startswith(".. list-table::") and block.splitlines()[0] != ".. list-table:: Runs":
-            assert "run 0123456" in block.splitlines()[0] or "run 89abcde" in block.splitlines()[0], block
+            title = block.splitlines()[0]
+            assert "run 0123456" in title or "run 89abcde" in title or model_run in title, block
 
     assert "2000.5 um2" in text
     assert "A 500-sample run was not made." in text
@@ -415,6 +419,43 @@ def test_datasheet_fails_on_a_missing_or_unnamed_symbol_picture(tmp_path, capsys
     assert status == 1
     assert "symbol picture" in capsys.readouterr().err
     assert not out.exists()
+
+
+MODEL_PARAMETERS = ROOT / "designs" / "cccdta" / "cccdta_model_params.spice"
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: None,
+    lambda text: text.split("\n", 1)[1],
+    lambda text: text.replace("+ rz=", "+ rz=x", 1),
+    lambda text: text.replace("+ rz=", "+ rz ", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("+ gm_3=")) + "\n",
+    lambda text: text + "+ rz=1\n",
+    lambda text: text + "+ extra=1\n",
+])
+def test_datasheet_fails_on_a_missing_or_garbled_model_parameter_file(tmp_path, capsys, change):
+    text = change(MODEL_PARAMETERS.read_text())
+    model = tmp_path / "params.spice"
+    if text is not None:
+        model.write_text(text)
+    out = tmp_path / "doc" / "cccdta_datasheet.rst"
+    symbol = tmp_path / "cccdta_symbol.svg"
+    shutil.copy(ROOT / "doc" / "cccdta_plots" / "cccdta_symbol.svg", symbol)
+    status = datasheet.main(["--results", str(FIXTURE), "--out", str(out), "--plots", str(tmp_path / "plots"),
+                             "--layout", str(layout_png(tmp_path)), "--symbol", str(symbol), "--model", str(model)])
+    assert status == 1
+    assert "parameter file" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_datasheet_gives_the_model_parameters_and_ranges(generated):
+    text = generated[1].read_text()
+    assert ".. list-table:: Ranges of the model, flagged in the output variable outside, from the " in text
+    ranges = text[text.index(".. list-table:: Ranges of the model"):]
+    # ib_min and ib_max of the committed parameter file, 2.5e-06 and 5e-05
+    assert "   * - IB1\n     - 2.5 uA\n     - 50 uA\n     - 1" in ranges
+    assert "   * - IB2\n     - 2.5 uA\n     - 50 uA\n     - 2" in ranges
+    assert "The file was written from doc/cccdta\\_characterisation.json, run " in text
 
 
 def test_datasheet_shows_the_committed_symbol(generated):

@@ -27,7 +27,7 @@ def clean_and_cut(tmp_path_factory):
 
 def test_every_fault_patch_says_what_it_is_and_applies(tmp_path):
     patches = sorted(FAULTS.glob("*.patch"))
-    assert len(patches) == 10
+    assert len(patches) == 12
     for patch in patches:
         apply_patch(patch, tracked_copy(REPO, tmp_path / patch.stem))
 

@@ -22,6 +22,9 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `make mc` | outside CI: the 500-sample Monte Carlo of the block's offset Iz at the seven corners of the specification, standalone and chained, in `MC_WORKERS` parallel workers (2 unless set), each running ngspice in a folder of its own under `build/mc/`. It writes the samples to `build/mc/samples.json` and the report `doc/cccdta_mc.rst` (see below) |
 | `make characterise` | outside CI: copies the extracted netlist and `report.json` of the last `make signoff` (`build/signoff/cccdta/`) and runs the sweeps of the datasheet on it in `CHARACTERISE_WORKERS` workers (2 unless set), writing `doc/cccdta_characterisation.json` (see `python/characterise/README.md`); the run of 2d31afd took 190 s of wall time on two cores |
 | `make datasheet` | redraws the layout picture, the symbol picture (`make symbol-picture`) and the plots, and writes `doc/cccdta_datasheet.rst` from the committed results, without simulating |
+| `make model` | writes the Verilog-A model's parameter file `designs/cccdta/cccdta_model_params.spice` and the model test's fixture `tests/fixtures/cccdta_model/transistor_level.json` from the committed characterisation and `tests/fixtures/cccdta_model/paths.json`, without simulating |
+| `python/cccdta_model.py measure --netlist build/characterise/signoff/cccdta.spice` | outside CI: the input impedances and path gains over IB1 at tt 27 C that the model's poles are fitted to, into `tests/fixtures/cccdta_model/paths.json` (6 s on one core) |
+| `python/cccdta_model.py check` | compiles the model and prints every figure of it against the transistor level |
 | `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |
 | `stitchcells mirror --kind nfet --w 0.42 --l 0.15 --fingers 2 --ratio 1:2 --order cc` | writes the three views of one mirror under `build/` (or `--out DIR`) and prints its name and area, where the unit needs an even finger count and `--dummies N` sets the dummies at each strip end (1 by default) |
 | `stitchcells pair --kind nfet --w 0.42 --l 0.15 --fingers 2 --style id` | the same for a differential pair of an even finger count, in one row (`id`) or in two cross-coupled rows (`cc`) |
@@ -114,6 +117,10 @@ The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, tune, and ch
 
 `designs/cccdta/cccdta.sym` is the block's xschem symbol, with its pins in the order of the `.subckt` line of the netlist of record and the directions of the port table in `doc/cccdta_design.rst`. `designs/cccdta/cccdta_tb.sch` places it as the dc bench does, with the kit's tt models, and includes the netlist of record. `python/cccdta_xschem.py check` reads the symbol's pins and compares their order with the `.subckt` line and their directions with the port table, netlists the testbench with `xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc` from its own folder with an empty HOME and no display, checks the instance line that xschem writes, runs it in ngspice and requires every chord of alpha_p within 0.1% of `benches/dc.sp` on the netlist of record at tt 27 C. xschem exits 0 when a symbol is missing, so its `IS MISSING` comment is an error, and any exit status but 0 fails. The test applies `tests/cases/xschem/swap_p_n.patch` and `swap_ib1_ib2.patch` to copies of the symbol, and both must fail. `make symbol-picture` draws `doc/cccdta_plots/cccdta_symbol.svg` with xschem for the datasheet.
 
+## Verilog-A model
+
+`designs/cccdta/cccdta.va` is a behavioural model of the block at tt 27 C, and `designs/cccdta/cccdta_model.spice` wraps it in a `.subckt cccdta` with the block's pins, so that a testbench swaps the transistor level for it by changing one `.include` (after `openvaf designs/cccdta/cccdta.va` and `pre_osdi cccdta.osdi`). Its parameters are written by `make model` from the characterisation, and the datasheet lists them with the ranges in which the model holds. The model test compiles the model with OpenVAF into a temporary folder, runs the characterisation's own tuning, bias, chain, ac, gm range and impedance decks on it (one ngspice start each), and holds every figure within 10% of the committed transistor-level fixture at every point, the bias pin and input voltages within 10 mV. It checks the input pole against 1/(2 pi Rp Cp) and the chain gain against alpha_p squared with the output resistances' division, by hand, and refuses a missing OpenVAF, a failed compile, an unparsed line and a missing or garbled fixture. It applies `tests/faults/model_rp_fixed.patch` (Rp held at its 20 uA value) and `tests/faults/model_ignores_ib2.patch` (gm held at its 20 uA value) to copies of the model, and each must miss at 5 uA and 50 uA and pass at 20 uA. The installed OpenVAF drops the derivative of a product of three factors with a sum of tanh terms, so the model writes Ix as two products.
+
 ## Tools needed
 
 | tool | version | used for |
@@ -124,8 +131,9 @@ The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, tune, and ch
 | pytest | 9.2.0, pinned in `python/requirements.txt` like the two below | running the Python tests |
 | numpy | 2.5.5 | checking the values that `sizing` reads from the raw files |
 | spicelib | 1.6.4 | reading ngspice's raw files and listing a netlist's instances in `sizing` |
-| ngspice | 45 | simulation of views and benches |
+| ngspice | 45 | simulation of views and benches, and of the Verilog-A model through its OSDI file |
 | xschem | 3.4.7 (`xschem` on PATH) | netlisting the block's testbench schematic in `make test` |
+| OpenVAF | `openvaf` on PATH (OpenVAF-reloaded) | compiling the block's Verilog-A model to OSDI in `make test` |
 | Magic | | extraction and DRC, called by `signoff` |
 | Netgen | | LVS, called by `signoff`, and the block's view test in `make test` |
 | KLayout | | the kit's DRC deck, called by `signoff` |
