@@ -713,8 +713,13 @@ netlists of the testbench) and by comparing the model with the transistor level.
        ``vref``. The model flags ``x`` more than 20 mV from ``vref``, so ``x`` driving ``n`` in
        a filter loop is always flagged.
      - medium
-     - None yet. A sweep of Ix against V(x) in the characterisation would set the range.
-     - None. The datasheet's section "Verilog-A model" states it.
+     - The characterisation's ``output_range`` sweep forces ``z`` and ``x`` from 0 V to 1.8 V at
+       every corner, and the model's ranges of V(z) and V(x) are where its windows overlap at
+       tt 27 C (the datasheet's section "Output ranges").
+     - ``python/tests/test_characterise_output_range.py`` on the recorded tt case, the
+       cross-check ``output_range.rx_at_vref`` of the characterisation run, and
+       ``python/tests/test_cccdta_model.py``, which compares the model with the transistor level
+       at both ends of each range.
    * - V4
      - Rz, Cz, Rx, Cx, the input window of gm and the transconductor's poles were characterised
        at 20 uA only, and the model scales the poles with gm.

@@ -18,7 +18,7 @@ import numpy
 from cccdta_bench import bench_text
 from characterise.case import Output
 from characterise.errors import CharacterisationError
-from characterise.sweeps import ac, bias, chain, gm_range, impedance, on_grid, records, tuning
+from characterise.sweeps import ac, bias, chain, gm_range, impedance, on_grid, output_range, records, tuning
 from stitchcells_sim import SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,13 +62,18 @@ WINDOW_FIT_FLOOR = 0.8
 # the output impedances and the transconductor's response are fitted up to 1 GHz, the latter down to 30 % of gm
 FIT_STOP_HZ = 1e9
 GM_FIT_FLOOR = 0.3
-# z into 1 kOhm carries up to 20 uA in the transfer sweep
-TRANSFER_UA = 20
 # the chords reach min(IB1 / 2, 10 uA), as the tuning sweep takes them
 SPAN_FRACTION = 0.5
 
 FIGURES = ("alpha_p", "alpha_n", "rp_kohm", "rn_kohm", "gm_ms", "bw_p_mhz", "bw_n_mhz")
 BIAS_FIGURES = ("vib1_v", "vp_v", "vn_v", "idd_ib1_ua", "vib2_v", "idd_ib2_ua")
+# the windows of the output-range sweep whose overlap is the range of z and of x
+Z_WINDOWS = ("z_chord_within_1pct_v", "z_rest_within_0p1ua_v")
+X_WINDOWS = ("x_within_1pct_v", "x_line_within_0p1ua_v")
+OUTPUT_CURVES = ("v_v", "alpha_worst", "iz_rest_ua", "gm_ms", "ix_ua")
+# at the ends of the ranges of z and x: the chords and gm within 10 %, and the change of Iz at rest and of Ix
+# from vref within the 0.1 uA that the range allows, and 10 % of the change on top
+CURRENT_TOLERANCE_UA = 0.1
 
 
 class ModelError(Exception):
@@ -406,6 +411,10 @@ def read_characterisation(path):
             "within_1pct_mv": numbers(data, ["gm_range", CONDITION, "within_1pct_mv"], what, 2),
             "within_10pct_mv": numbers(data, ["gm_range", CONDITION, "within_10pct_mv"], what, 2),
         },
+        "output_range": {**{key: numbers(data, ["output_range", CORNER, key], what, 2)
+                            for key in Z_WINDOWS + X_WINDOWS},
+                         **{key: numbers(data, ["output_range", CORNER, key], what, len(output_range.grid()))
+                            for key in OUTPUT_CURVES}},
         "run": {key: entry(data, ["run", key], what) for key in ("commit", "date", "command")},
         "signoff": {key: entry(data, ["signoff", key], what) for key in ("commit", "date", "netlist_md5")},
     }
@@ -451,17 +460,11 @@ def parameters(characterisation, paths):
     found = {"ib_ref": REFERENCE_UA * 1e-6, "ib_min": POINTS_UA[0] * 1e-6, "ib_max": POINTS_UA[-1] * 1e-6,
              "span_fraction": SPAN_FRACTION, "span_max": tuning.SPAN_UA * 1e-6}
 
-    # gm's 10 % window, and z where the transfer sweep and a next block's input hold it
+    # gm's 10 % window, and the output ranges of the output-range sweep, where every window of an output holds
     window = characterisation["gm_range"]["within_10pct_mv"]
     found["vd_min"], found["vd_max"] = window[0] / 1000, window[1] / 1000
-    chords = [rp * 1e3 * min(current / 2, tuning.SPAN_UA) * 1e-6
-              for rp, current in zip(figures["rp_kohm"], POINTS_UA)]
-    found["z_min"] = min([VREF - LOAD_OHM * TRANSFER_UA * 1e-6]
-                         + [v - drop for v, drop in zip(bias_figures["vp_v"], chords)])
-    found["z_max"] = max([VREF + LOAD_OHM * TRANSFER_UA * 1e-6]
-                         + [v + drop for v, drop in zip(bias_figures["vp_v"], chords)])
-    found["x_min"] = VREF - LOAD_OHM * TRANSFER_UA * 1e-6
-    found["x_max"] = VREF + LOAD_OHM * TRANSFER_UA * 1e-6
+    for pin in ("z", "x"):
+        found[f"{pin}_min"], found[f"{pin}_max"] = output_ends(characterisation["output_range"], pin)
     found["temp_c"] = TEMPERATURE_C
 
     coefficients = {
@@ -497,6 +500,29 @@ def parameters(characterisation, paths):
     found["gm_direct"], found["gm_mirror_hz"], found["gm_pole_hz"] = direct, mirror, pole
     found.update({"rz": rz, "cz": cz, "rx": x["r"], "cx": x["c"], "cx_slow": x["c_slow"], "tx_slow": x["t_slow"]})
     found.update(supply_fit(bias_figures))
+    return found
+
+
+def output_ends(ranges, pin):
+    """[low, high] of V(z) or V(x) where every window of the output-range sweep holds at tt 27 C."""
+    keys = Z_WINDOWS if pin == "z" else X_WINDOWS
+    low = max(ranges[key][0] for key in keys)
+    high = min(ranges[key][1] for key in keys)
+    if not low < VREF < high:
+        raise ModelError(f"the output range of {pin}, {low} V to {high} V, does not hold vref")
+    return [low, high]
+
+
+def at_ends(curves, ends):
+    """The curves of the output-range sweep at the two ends of a range, currents as their change from vref."""
+    voltages = curves["v_v"]
+    found = {"v_v": list(ends)}
+    for key in ("alpha_worst", "iz_rest_ua", "gm_ms", "ix_ua"):
+        values = [float(numpy.interp(end, voltages, curves[key])) for end in ends]
+        if key.endswith("_ua"):
+            middle = float(numpy.interp(VREF, voltages, curves[key]))
+            values = [value - middle for value in values]
+        found[key] = values
     return found
 
 
@@ -585,7 +611,16 @@ def transistor_level(characterisation):
             "within_10pct_mv": window["within_10pct_mv"],
         },
         "outputs": outputs(output),
+        "output_range": {pin: pick(at_ends(characterisation["output_range"],
+                                           output_ends(characterisation["output_range"], pin)), pin)
+                         for pin in ("z", "x")},
     }
+
+
+def pick(ends, pin):
+    """The figures that hold an output's range: the chords and Iz at rest at z, gm and Ix at x."""
+    keys = ("alpha_worst", "iz_rest_ua") if pin == "z" else ("gm_ms", "ix_ua")
+    return {"v_v": ends["v_v"], **{key: ends[key] for key in keys}}
 
 
 def outputs(output):
@@ -740,6 +775,15 @@ def simulate(osdi, wrapper, folder):
         "within_10pct_mv": window["within_10pct_mv"],
     }
     found["outputs"] = outputs(output)
+
+    # the output-range sweep of the characterisation on the model, read at the ends of the fixture's ranges
+    name = output_range.PREFIX + CONDITION
+    fields = {"low": f"{output_range.LOW_V:g}", "high": f"{output_range.HIGH_V:g}", "step": f"{output_range.STEP_V:g}",
+              "span": f"{output_range.SPAN_UA:g}u", "below": f"{VREF - output_range.NUDGE_MV / 1000:g}",
+              "above": f"{VREF + output_range.NUDGE_MV / 1000:g}"}
+    fields.update({table: f"{name}_{table}.txt" for table in output_range.Z_TABLES + output_range.X_TABLES})
+    run(model_deck(DECKS / "output_range.sp", osdi, wrapper, fields), folder, name)
+    found["output_curves"], _ = read(output_range.curves, Output("", folder), name)
     return found
 
 
@@ -751,8 +795,9 @@ def relative_error(model, reference):
     return (model - reference) / abs(reference)
 
 
-def row(figure, point, model, reference, absolute=None):
-    """One comparison: within 10 % of the transistor level, or within an absolute tolerance where given."""
+def row(figure, point, model, reference, absolute=None, unit="V"):
+    """One comparison: within 10 % of the transistor level, or within an absolute tolerance in V or uA where
+    given."""
     if absolute is None:
         error = relative_error(model, reference)
         passed = abs(error) <= TOLERANCE
@@ -760,7 +805,7 @@ def row(figure, point, model, reference, absolute=None):
         error = model - reference
         passed = abs(error) <= absolute
     return {"figure": figure, "point": point, "model": model, "transistor": reference, "error": error,
-            "relative": absolute is None, "passed": passed}
+            "relative": absolute is None, "unit": unit, "passed": passed}
 
 
 def compare(model, reference):
@@ -785,6 +830,16 @@ def compare(model, reference):
             rows.append(row(f"gm_{key}", f"{side}, IB2 20 uA", value, target))
     for key, target in reference["outputs"].items():
         rows.append(row(key, "IB 20 uA", model["outputs"][key], target))
+    for pin, ends in reference["output_range"].items():
+        found = pick(at_ends(model["output_curves"], ends["v_v"]), pin)
+        for key in (key for key in ends if key != "v_v"):
+            for side, voltage, value, target in zip(("low", "high"), ends["v_v"], found[key], ends[key]):
+                point = f"V({pin}) {side} {voltage:.3f} V"
+                if key.endswith("_ua"):
+                    rows.append(row(f"{key}_change", point, value, target,
+                                    CURRENT_TOLERANCE_UA + TOLERANCE * abs(target), "uA"))
+                else:
+                    rows.append(row(key, point, value, target))
     return rows
 
 
@@ -807,6 +862,12 @@ def read_fixture(path=TRANSISTOR_LEVEL):
         numbers(data, ["transconductor", key], what, 2)
     for key in ("z_1khz_mohm", "x_1khz_mohm", "z_corner_khz", "x_corner_mhz"):
         scalar(data, ["outputs", key], what, positive=True)
+    for pin, keys in (("z", ("alpha_worst", "iz_rest_ua")), ("x", ("gm_ms", "ix_ua"))):
+        ends = numbers(data, ["output_range", pin, "v_v"], what, 2, positive=True)
+        if not ends[0] < VREF < ends[1]:
+            raise ModelError(f"{what}: output_range.{pin}.v_v {ends} does not hold vref")
+        for key in keys:
+            numbers(data, ["output_range", pin, key], what, 2)
     for key in ("commit", "date", "command"):
         entry(data, ["source", "run", key], what)
     return data
@@ -815,7 +876,12 @@ def read_fixture(path=TRANSISTOR_LEVEL):
 def table_text(rows):
     lines = [f"{'figure':<22} {'point':<18} {'model':>12} {'transistor':>12} {'error':>9}"]
     for item in rows:
-        error = f"{item['error'] * 100:+.2f} %" if item["relative"] else f"{item['error'] * 1000:+.2f} mV"
+        if item["relative"]:
+            error = f"{item['error'] * 100:+.2f} %"
+        elif item["unit"] == "uA":
+            error = f"{item['error']:+.3f} uA"
+        else:
+            error = f"{item['error'] * 1000:+.2f} mV"
         mark = "" if item["passed"] else "  MISS"
         lines.append(f"{item['figure']:<22} {item['point']:<18} {item['model']:>12.6g} {item['transistor']:>12.6g} "
                      f"{error:>9}{mark}")

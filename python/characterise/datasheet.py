@@ -290,6 +290,20 @@ def model_values(path):
     }
 
 
+# the windows whose overlap is the range of an output
+OUTPUT_RANGE_Z = ("z_chord_within_1pct_v", "z_rest_within_0p1ua_v")
+OUTPUT_RANGE_X = ("x_within_1pct_v", "x_line_within_0p1ua_v")
+
+
+def output_range_of(entry, keys):
+    """[low, high] where every window of keys holds: the greatest low end and the least high end."""
+    low = max(entry[key][0] for key in keys)
+    high = min(entry[key][1] for key in keys)
+    if not low < high:
+        raise CharacterisationError(f"the windows {', '.join(keys)} do not overlap")
+    return [low, high]
+
+
 def offset_label(row, corners):
     section = corners[row["corner"]]["section"] if row["corner"] in corners else row["corner"]
     return plots.label(section, row["temp_c"])
@@ -356,6 +370,14 @@ def characteristics(data, run_tag):
         values = {name: entry["within_10pct_mv"][side] for name, entry in windows.items()}
         rows.append(spread(f"input range of gm, {end} end", "gm within 10% of its value at vref", values, labels,
                            "mV", words(labels.values())))
+
+    ranges = data["output_range"]
+    for pin, keys, condition in (("z", OUTPUT_RANGE_Z, "chords within 1%, Iz at rest within 0.1 uA"),
+                                 ("x", OUTPUT_RANGE_X, "gm within 1%, Ix within 0.1 uA of its line")):
+        for side, end in ((0, "low"), (1, "high")):
+            values = {corner: output_range_of(ranges[corner], keys)[side] for corner in corner_labels}
+            rows.append(spread(f"output range of {pin}, {end} end", condition, values, corner_labels, "V",
+                               every_corner))
 
     quiescent = data["quiescent"]
     for key, pin in (("vp_v", "p"), ("vn_v", "n")):
@@ -519,6 +541,28 @@ def values_of(data, out, plots_folder, layout_path, symbol_path=SYMBOL, model_pa
     values["gm_window_sentence"] = (
         f"In the {run_tag}, gm stays within 10% of its value at ``vref`` from Vz - vref = {number(low)} mV "
         f"(worst at {low_where}) to {number(high)} mV (worst at {high_where}) over {words(labels.values())}.")
+
+    ranges = data["output_range"]
+
+    def span(pair):
+        return f"{number(pair[0])} to {number(pair[1])}"
+
+    values["output_range_table"] = list_table(
+        f"Output ranges (V), {run_tag}",
+        ["corner", "z: chords within 1%", "z: Iz at rest within 0.1 uA", "x: gm within 1%", "x: gm within 10%",
+         "x: Ix within 0.1 uA of its line", "Rx at vref (MOhm)"],
+        [[corner_labels[corner]] + [span(ranges[corner][key]) for key in (
+            "z_chord_within_1pct_v", "z_rest_within_0p1ua_v", "x_within_1pct_v", "x_within_10pct_v",
+            "x_line_within_0p1ua_v")] + [number(ranges[corner]["rx_at_vref_mohm"])] for corner in corner_labels])
+    sentences = []
+    for pin, keys in (("z", OUTPUT_RANGE_Z), ("x", OUTPUT_RANGE_X)):
+        low_where, low = greatest({corner_labels[corner]: output_range_of(ranges[corner], keys)[0]
+                                   for corner in corner_labels})
+        high_where, high = least({corner_labels[corner]: output_range_of(ranges[corner], keys)[1]
+                                  for corner in corner_labels})
+        sentences.append(f"``{pin}`` holds from {number(low)} V (worst at {low_where}) to {number(high)} V "
+                         f"(worst at {high_where})")
+    values["output_range_sentence"] = f"Over the {len(corner_labels)} corners, {' and '.join(sentences)}."
 
     quiescent = data["quiescent"]
     sections = [name for name in quiescent if name != "temp_c"]

@@ -23,7 +23,7 @@ COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#17becf", "#8
 # PNG files of the datasheet, in the order it shows them
 NAMES = (
     "tuning_resistance", "tuning_gm", "tuning_alpha", "tuning_bandwidth", "bias", "transfer", "ac",
-    "output_resistance", "noise", "gm_range",
+    "output_resistance", "noise", "gm_range", "output_range",
 )
 
 
@@ -258,6 +258,28 @@ def gm_range(data, typical):
             {condition: section[condition]["gm_ms"] for condition in labels}, labels)
     axis.set(xlabel="Vz - vref (mV)", ylabel="gm = dIx/dVz (mS)", title="gm against Vz - vref")
     axis.legend(fontsize=7)
+    return figure
+
+
+def output_range(data, typical):
+    section, labels = data["output_range"], corner_labels(data)
+    figure, axes = _figure(rows=2)
+    panels = (
+        (axes[0, 0], "alpha_worst", "V(z) (V)", "worst chord of Iz/Ip and Iz/In", "chords against V(z)"),
+        (axes[0, 1], "iz_rest_ua", "V(z) (V)", "Iz with the inputs open (uA)", "Iz at rest against V(z)"),
+        (axes[1, 0], "gm_ms", "V(x) (V)", "gm = dIx/dVz (mS)", "gm against V(x)"),
+        (axes[1, 1], "ix_ua", "V(x) (V)", "Ix with Vz at vref (uA)", "Ix against V(x)"),
+    )
+    for axis, key, xlabel, ylabel, title in panels:
+        _curves(axis, lambda corner: section[corner]["v_v"], {corner: section[corner][key] for corner in labels},
+                labels)
+        axis.set(xlabel=xlabel, ylabel=ylabel, title=title)
+    # the curves run far off outside the ranges, so the axes show the neighbourhood of the values at vref
+    axes[0, 0].set_ylim(0.9, 1.1)
+    axes[0, 1].set_ylim(-1.0, 1.0)
+    axes[1, 0].set_ylim(0.0, 0.4)
+    axes[1, 1].set_ylim(-6.0, 6.0)
+    axes[0, 1].legend(fontsize=7)
     return figure
 
 

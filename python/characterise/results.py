@@ -11,7 +11,7 @@ from .errors import CharacterisationError
 
 SECTIONS = (
     "generator", "run", "signoff", "corners", "transfer", "tuning", "bias", "ac", "output_resistance",
-    "gm_range", "noise", "supply", "quiescent", "offset", "chain", "checks",
+    "gm_range", "noise", "supply", "quiescent", "offset", "chain", "output_range", "checks",
 )
 KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -240,6 +240,19 @@ def _check_bias(bias, corners, path):
             _along(_get(entry, key, path + [corner]), axis, "ib_ua", path + [corner, key])
 
 
+OUTPUT_RANGE_CURVES = ("alpha_worst", "iz_rest_ua", "gm_ms", "ix_ua")
+OUTPUT_RANGE_WINDOWS = ("z_chord_within_1pct_v", "z_rest_within_0p1ua_v", "x_within_1pct_v", "x_within_10pct_v",
+                        "x_line_within_0p1ua_v")
+
+
+def _check_output_range(section, corners, path):
+    _table(section, path)
+    _same_corners(section, corners, path)
+    for corner in corners:
+        _check_sweep(section[corner], "v_v", OUTPUT_RANGE_CURVES, ("rx_at_vref_mohm",), path + [corner],
+                     windows=OUTPUT_RANGE_WINDOWS)
+
+
 def _check_ac(entry, path):
     _check_sweep(entry, "freq_hz", ("iz_ip_db", "iz_ip_deg", "iz_in_db", "iz_in_deg", "ix_vz_ms", "ix_vz_deg"),
                  ("temp_c",), path)
@@ -340,6 +353,7 @@ def validate(data):
     _check_offset(data["offset"], ["offset"])
     _check_conditions(data["chain"], ["chain"], lambda entry, path: _check_sweep(
         entry, "ib_ua", ("gain", "bw_mhz"), (), path))
+    _check_output_range(data["output_range"], corners, ["output_range"])
     _check_checks(data["checks"], ["checks"])
     return data
 

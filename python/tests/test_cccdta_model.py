@@ -71,7 +71,9 @@ def test_figure_within_10_percent_of_the_transistor_level(comparison, figure):
 
 def test_bias_supply_transconductor_and_outputs_within_their_tolerance(comparison):
     rows = [item for item in comparison if item["figure"] not in ISSUE_FIGURES + ("chain_gain", "chain_bw_mhz")]
-    assert len(rows) == 6 * len(tuning.IB_UA) + 1 + 4 + 4
+    # bias pins and supply at every point, the transconductor's pole and windows, the outputs, and the ends of
+    # the output ranges
+    assert len(rows) == 6 * len(tuning.IB_UA) + 1 + 4 + 4 + 8
     misses = [item for item in rows if not item["passed"]]
     assert not misses, model.table_text(misses)
 
@@ -242,6 +244,49 @@ def test_voltage_tolerance_either_side(offset, passed):
     assert model.row("v", "p", 0.7 + offset, 0.7, model.VOLTAGE_TOLERANCE_V)["passed"] is passed
 
 
+@pytest.mark.parametrize("offset, passed", ((0.1499, True), (0.1501, False), (-0.1499, True), (-0.1501, False)))
+def test_current_tolerance_at_a_range_end_either_side(offset, passed):
+    # 0.1 uA that the range allows, and 10 % of a change of -0.5 uA
+    tolerance = model.CURRENT_TOLERANCE_UA + model.TOLERANCE * 0.5
+    assert model.row("ix_ua_change", "p", -0.5 + offset, -0.5, tolerance, "uA")["passed"] is passed
+
+
+def test_a_current_miss_is_marked_in_uA():
+    text = model.table_text([model.row("ix_ua_change", "V(x) low 0.554 V", 0.52, 0.79, 0.179, "uA")])
+    assert "MISS" in text and "-0.270 uA" in text
+
+
+# the ends of the output ranges
+
+RANGES = {"z_chord_within_1pct_v": [0.15, 1.5], "z_rest_within_0p1ua_v": [0.35, 1.49],
+          "x_within_1pct_v": [0.40, 1.23], "x_line_within_0p1ua_v": [0.55, 1.58]}
+
+
+def test_output_ends_take_the_overlap_of_the_windows_in_either_order():
+    assert model.output_ends(RANGES, "z") == [0.35, 1.49]
+    assert model.output_ends(RANGES, "x") == [0.55, 1.23]
+    swapped = {**RANGES, "z_chord_within_1pct_v": [0.35, 1.49], "z_rest_within_0p1ua_v": [0.15, 1.5],
+               "x_within_1pct_v": [0.55, 1.58], "x_line_within_0p1ua_v": [0.40, 1.23]}
+    assert model.output_ends(swapped, "z") == [0.35, 1.49]
+    assert model.output_ends(swapped, "x") == [0.55, 1.23]
+
+
+def test_output_range_that_misses_vref_fails():
+    with pytest.raises(model.ModelError, match="does not hold vref"):
+        model.output_ends({**RANGES, "x_line_within_0p1ua_v": [0.95, 1.58]}, "x")
+
+
+def test_at_ends_interpolates_and_takes_currents_from_vref():
+    """By hand: on a grid of 0.3 V, a current of 2 uA/V plus 1 uA reads -1.1 uA from vref at 0.35 V."""
+    curves = {"v_v": [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8], "alpha_worst": [1.0, 1.0, 1.0, 1.0, 1.0, 1.03, 1.1],
+              "iz_rest_ua": [1 + 2 * v for v in (0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)],
+              "gm_ms": [0.1, 0.2, 0.2, 0.2, 0.2, 0.2, 0.1], "ix_ua": [0.0] * 7}
+    ends = model.at_ends(curves, [0.35, 1.4])
+    assert ends["iz_rest_ua"] == pytest.approx([-1.1, 1.0])
+    assert ends["alpha_worst"] == pytest.approx([1.0, 1.02])
+    assert ends["ix_ua"] == pytest.approx([0.0, 0.0])
+
+
 def test_a_reference_of_zero_fails():
     with pytest.raises(model.ModelError, match="reference other than zero"):
         model.row("f", "p", 0.1, 0.0)
@@ -273,6 +318,9 @@ def test_garbled_fixture_fails(tmp_path):
     (lambda data: data["tuning"]["bw_n_mhz"].__setitem__(0, -12.1), "not above zero"),
     (lambda data: data["bias"]["ib_ua"].__setitem__(1, 6), "bias.ib_ua"),
     (lambda data: data["source"]["run"].pop("commit"), "no source.run.commit"),
+    (lambda data: data["output_range"]["x"]["ix_ua"].pop(), "has 1 values"),
+    (lambda data: data["output_range"].pop("z"), "no output_range.z"),
+    (lambda data: data["output_range"]["z"].__setitem__("v_v", [0.95, 1.4]), "does not hold vref"),
 ))
 def test_fixture_of_the_wrong_shape_fails(tmp_path, change, message):
     data = json.loads(model.TRANSISTOR_LEVEL.read_text())

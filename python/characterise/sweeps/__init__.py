@@ -11,7 +11,7 @@ from ..errors import CharacterisationError
 
 # the modules in the order of the results file, and the key of a section named otherwise
 MODULES = ("transfer", "tuning", "bias", "supply", "quiescent", "offset", "ac", "impedance", "gm_range", "noise",
-           "chain")
+           "chain", "output_range")
 KEYS = {"impedance": "output_resistance"}
 
 

@@ -119,7 +119,7 @@ The block's benches in `benches/` (dc, rin, gm, ac, offset, supply, tune, and ch
 
 ## Verilog-A model
 
-`designs/cccdta/cccdta.va` is a behavioural model of the block at tt 27 C, and `designs/cccdta/cccdta_model.spice` wraps it in a `.subckt cccdta` with the block's pins, so that a testbench swaps the transistor level for it by changing one `.include` (after `openvaf designs/cccdta/cccdta.va` and `pre_osdi cccdta.osdi`). Its parameters are written by `make model` from the characterisation, and the datasheet lists them with the ranges in which the model holds. The model test compiles the model with OpenVAF into a temporary folder, runs the characterisation's own tuning, bias, chain, ac, gm range and impedance decks on it (one ngspice start each), and holds every figure within 10% of the committed transistor-level fixture at every point, the bias pin and input voltages within 10 mV. It checks the input pole against 1/(2 pi Rp Cp) and the chain gain against alpha_p squared with the output resistances' division, by hand, and refuses a missing OpenVAF, a failed compile, an unparsed line and a missing or garbled fixture. It applies `tests/faults/model_rp_fixed.patch` (Rp held at its 20 uA value) and `tests/faults/model_ignores_ib2.patch` (gm held at its 20 uA value) to copies of the model, and each must miss at 5 uA and 50 uA and pass at 20 uA. The installed OpenVAF drops the derivative of a product of three factors with a sum of tanh terms, so the model writes Ix as two products.
+`designs/cccdta/cccdta.va` is a behavioural model of the block at tt 27 C, and `designs/cccdta/cccdta_model.spice` wraps it in a `.subckt cccdta` with the block's pins, so that a testbench swaps the transistor level for it by changing one `.include` (after `openvaf designs/cccdta/cccdta.va` and `pre_osdi cccdta.osdi`). Its parameters are written by `make model` from the characterisation, and the datasheet lists them with the ranges in which the model holds. The model test compiles the model with OpenVAF into a temporary folder, runs the characterisation's own tuning, bias, chain, ac, gm range, impedance and output range decks on it (one ngspice start each), and holds every figure within 10% of the committed transistor-level fixture at every point, the bias pin and input voltages within 10 mV, and at both ends of the model's ranges of V(z) and V(x) the change of Iz at rest and of Ix from their values at vref within 0.1 uA and 10% of the change. It checks the input pole against 1/(2 pi Rp Cp) and the chain gain against alpha_p squared with the output resistances' division, by hand, and refuses a missing OpenVAF, a failed compile, an unparsed line and a missing or garbled fixture. It applies `tests/faults/model_rp_fixed.patch` (Rp held at its 20 uA value) and `tests/faults/model_ignores_ib2.patch` (gm held at its 20 uA value) to copies of the model, and each must miss at 5 uA and 50 uA and pass at 20 uA. The installed OpenVAF drops the derivative of a product of three factors with a sum of tanh terms, so the model writes Ix as two products.
 
 ## Tools needed
 
