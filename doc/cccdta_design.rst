@@ -64,13 +64,17 @@ port     direction function and range
                    of a second block) and at 0.9 V into 1 kOhm. A loop from ``x`` into ``n`` with a
                    capacitor at ``z`` needs at least 1.5 pF at gm = 0.2 mS to stay flat, and more at
                    the low end of IB1, where the ``n`` path slows (bw_n reaches 50 MHz only above
-                   10 uA to 14 uA)
+                   10 uA to 14 uA). With ``z`` forced, the chords stay within 1% and Iz at rest
+                   within 0.1 uA of their values at 0.9 V from 0.42 V to 1.43 V at every corner
+                   (*CCCDTA datasheet*, section "Output ranges", characterisation run f092315)
 ``x``    out       Ix = gm (Vz - Vref) out of the pin, gm 0.16 mS to 0.22 mS at IB2 = 20 uA and
                    0.023 mS to 0.49 mS from 2.5 uA to 50 uA. gm stays within 10% of its value at vref
                    for Vz from vref - 28.9 mV to vref + 37.4 mV at tt 27 C on the dense layout
-                   (*CCCDTA datasheet*, characterisation run 2d31afd), so ``x`` is valid within
+                   (*CCCDTA datasheet*, characterisation run f092315), so ``x`` is valid within
                    about 29 mV of ``vref``. With ``z`` at ``vref``, Ix is -0.58 uA at tt 27 C and -0.84 uA
-                   at tt -40 C (-2.41 uA at IB2 = 50 uA)
+                   at tt -40 C (-2.41 uA at IB2 = 50 uA). V(x) itself may range from 0.59 V to 1.20 V
+                   at every corner with gm within 1% of its value at 0.9 V and Ix within 0.1 uA of its
+                   line (Rx 0.47 MOhm to 0.53 MOhm), from the same run
 ``vref`` in        reference of the transconductor, 0.9 V, a gate only
 ``ib1``  in        IB1 flows into the pin and into the NMOS diode M7. The pin sits at 0.66 V to 0.77 V
                    at 20 uA, and from 0.50 V (sf 125 C, 2.5 uA) to 0.86 V (ss -40 C, 50 uA) over the

@@ -836,10 +836,10 @@ def compare(model, reference):
             for side, voltage, value, target in zip(("low", "high"), ends["v_v"], found[key], ends[key]):
                 point = f"V({pin}) {side} {voltage:.3f} V"
                 if key.endswith("_ua"):
-                    rows.append(row(f"{key}_change", point, value, target,
+                    rows.append(row(f"{pin}_end_{key}_change", point, value, target,
                                     CURRENT_TOLERANCE_UA + TOLERANCE * abs(target), "uA"))
                 else:
-                    rows.append(row(key, point, value, target))
+                    rows.append(row(f"{pin}_end_{key}", point, value, target))
     return rows
 
 
@@ -874,7 +874,7 @@ def read_fixture(path=TRANSISTOR_LEVEL):
 
 
 def table_text(rows):
-    lines = [f"{'figure':<22} {'point':<18} {'model':>12} {'transistor':>12} {'error':>9}"]
+    lines = [f"{'figure':<24} {'point':<18} {'model':>12} {'transistor':>12} {'error':>9}"]
     for item in rows:
         if item["relative"]:
             error = f"{item['error'] * 100:+.2f} %"
@@ -883,7 +883,7 @@ def table_text(rows):
         else:
             error = f"{item['error'] * 1000:+.2f} mV"
         mark = "" if item["passed"] else "  MISS"
-        lines.append(f"{item['figure']:<22} {item['point']:<18} {item['model']:>12.6g} {item['transistor']:>12.6g} "
+        lines.append(f"{item['figure']:<24} {item['point']:<18} {item['model']:>12.6g} {item['transistor']:>12.6g} "
                      f"{error:>9}{mark}")
     return "\n".join(lines)
 

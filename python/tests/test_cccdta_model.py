@@ -248,11 +248,11 @@ def test_voltage_tolerance_either_side(offset, passed):
 def test_current_tolerance_at_a_range_end_either_side(offset, passed):
     # 0.1 uA that the range allows, and 10 % of a change of -0.5 uA
     tolerance = model.CURRENT_TOLERANCE_UA + model.TOLERANCE * 0.5
-    assert model.row("ix_ua_change", "p", -0.5 + offset, -0.5, tolerance, "uA")["passed"] is passed
+    assert model.row("x_end_ix_ua_change", "p", -0.5 + offset, -0.5, tolerance, "uA")["passed"] is passed
 
 
 def test_a_current_miss_is_marked_in_uA():
-    text = model.table_text([model.row("ix_ua_change", "V(x) low 0.554 V", 0.52, 0.79, 0.179, "uA")])
+    text = model.table_text([model.row("x_end_ix_ua_change", "V(x) low 0.554 V", 0.52, 0.79, 0.179, "uA")])
     assert "MISS" in text and "-0.270 uA" in text
 
 
