@@ -1,25 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from characterise import CharacterisationError, Output, runner
 from characterise.sweeps import bias, chain
-
-ROOT = Path(__file__).resolve().parents[2]
-CASES = ROOT / "tests" / "cases" / "characterise" / "run"
-
-
-def recorded(name):
-    return (CASES / f"{name}.out").read_text()
-
-
-def without(text, predicate):
-    return "\n".join(line for line in text.splitlines() if not predicate(line)) + "\n"
-
-
-def replaced(text, old, new):
-    assert old in text
-    return text.replace(old, new, 1)
+from printouts import recorded, replaced, without
 
 
 # bias sweep

@@ -11,24 +11,11 @@ import pytest
 from characterise import Case, CharacterisationError, Output, runner, signoff_run
 from characterise import __main__ as cli
 from characterise.sweeps import offset, power_law, quiescent, records, supply, transfer, tuning
+from printouts import recorded, replaced, without
 from stitchcells_sim import SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
-CASES = ROOT / "tests" / "cases" / "characterise" / "run"
 MC_REPORT = ROOT / "doc" / "cccdta_mc.rst"
-
-
-def recorded(name):
-    return (CASES / f"{name}.out").read_text()
-
-
-def without(text, predicate):
-    return "\n".join(line for line in text.splitlines() if not predicate(line)) + "\n"
-
-
-def replaced(text, old, new):
-    assert old in text
-    return text.replace(old, new, 1)
 
 
 # deck printouts

@@ -61,15 +61,24 @@ def figures(stdout, names):
     return {name: values[0] for name, values in found.items()}
 
 
-def scaled(value, factor):
-    """A printed value in other units, rounded to the six digits ngspice printed."""
-    return float(f"{value * factor:.6g}")
+def digits(value, factor=1, significant=8):
+    """A value in other units, rounded to the eight significant digits that wrdata writes or to fewer.
+
+    Six digits are what ngspice's print and echo give.
+    """
+    return float(f"{value * factor:.{significant}g}")
 
 
-def on_grid(values, grid, what, tolerance=1e-6):
-    """The values must be the grid's points in order, each within the tolerance."""
-    if len(values) != len(grid) or any(abs(value - point) > tolerance for value, point in zip(values, grid)):
-        raise CharacterisationError(f"{what}: {[f'{value:g}' for value in values]} where {list(grid)} is expected")
+def on_grid(values, grid, what, tolerance=1e-6, relative=False):
+    """The values must be the grid's points in order, each within the tolerance, or within that part of the
+    point where relative is set."""
+    def off(value, point):
+        return abs(value - point) > (tolerance * abs(point) if relative else tolerance)
+
+    if len(values) != len(grid) or any(off(value, point) for value, point in zip(values, grid)):
+        shown = f"{values[0]:g} to {values[-1]:g}" if values else "nothing"
+        raise CharacterisationError(f"{what} runs over {len(values)} points from {shown}, "
+                                    f"not the {len(grid)} points from {grid[0]:g} to {grid[-1]:g}")
 
 
 def read_case(name, output, reader):
@@ -78,6 +87,75 @@ def read_case(name, output, reader):
         return reader(output.stdout)
     except CharacterisationError as error:
         raise CharacterisationError(f"case {name} (folder {output.folder}): {error}") from None
+
+
+def collect_cases(outputs, prefix, reader, leave_out=None):
+    """What the reader makes of each case's printout, by the case's name without the prefix, leaving out the
+    cases whose names begin with leave_out."""
+    return {name.removeprefix(prefix): read_case(name, output, reader)
+            for name, output in outputs.items() if leave_out is None or not name.startswith(leave_out)}
+
+
+# checks
+
+def reference_case(outputs, prefix, section, what):
+    """The one case of the second simulation, and the corner or condition of the section that it names."""
+    names = [name for name in outputs if name.startswith(prefix)]
+    if len(names) != 1:
+        raise CharacterisationError(f"{what} need one case of {prefix}*, not {names}")
+    corner = names[0].removeprefix(prefix)
+    if corner not in section:
+        raise CharacterisationError(f"{what} find no {corner} in the sweep")
+    return names[0], corner
+
+
+def check(name, figure, reference, unit, how, tolerance):
+    """A figure against its hand calculation or second simulation, which it must meet within the tolerance."""
+    return {
+        "name": name,
+        "figure": figure,
+        "reference": reference,
+        "unit": unit,
+        "how": how,
+        "tolerance": tolerance,
+        "passed": abs(figure - reference) <= tolerance,
+    }
+
+
+# windows around vref
+
+def point_at(scale, value, what):
+    """The index of the one point of the scale at value."""
+    found = [index for index, point in enumerate(scale) if abs(point - value) < 1e-6]
+    if len(found) != 1:
+        raise CharacterisationError(f"the sweep has {len(found)} points at {what}, where one is expected")
+    return found[0]
+
+
+def relative(values, middle, what):
+    """|value / value at vref - 1| at every point."""
+    if not values[middle] > 0:
+        raise CharacterisationError(f"{what} at vref is {values[middle]}, not above zero")
+    return [abs(value / values[middle] - 1) for value in values]
+
+
+def edge(scale, deviations, start, step, limit, what):
+    """Where a deviation first exceeds its limit, walking from start by step, interpolated linearly."""
+    index = start
+    while 0 <= index + step < len(scale):
+        inside, outside = deviations[index], deviations[index + step]
+        if outside > limit:
+            fraction = (limit - inside) / (outside - inside)
+            return scale[index] + fraction * (scale[index + step] - scale[index])
+        index += step
+    side = "below" if step < 0 else "above"
+    raise CharacterisationError(f"{what} holds up to the end of the sweep {side} vref, at {scale[index]:g}, so its "
+                                f"range is not found")
+
+
+def window(scale, deviations, middle, limit, what):
+    """[low, high] of the scale around the point middle where the deviation stays within its limit."""
+    return [digits(edge(scale, deviations, middle, step, limit, what), 1, 6) for step in (-1, 1)]
 
 
 def power_law(currents, values):

@@ -4,7 +4,7 @@ import math
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import number, read_case
+from . import number, on_grid, read_case
 
 PREFIX = "ac_"
 
@@ -38,11 +38,6 @@ def log_grid(start, stop, per_decade):
     return [start * 10 ** (index / per_decade) for index in range(count + 1)]
 
 
-def digits(value, factor=1, significant=8):
-    """A value in other units, rounded to the eight significant digits that wrdata writes or to fewer."""
-    return float(f"{value * factor:.{significant}g}")
-
-
 def read_table(path, names):
     """The columns of a file that ngspice's wrdata wrote with one scale and the vector names.
 
@@ -71,17 +66,10 @@ def read_table(path, names):
     return columns
 
 
-def check_grid(values, grid, what):
-    """The values must be the grid's points in order, each within one part in a million."""
-    if len(values) != len(grid) or any(abs(value - point) > 1e-6 * abs(point) for value, point in zip(values, grid)):
-        shown = f"{values[0]:g} to {values[-1]:g}" if values else "nothing"
-        raise CharacterisationError(f"{what} runs over {len(values)} points from {shown}, "
-                                    f"not the {len(grid)} points from {grid[0]:g} to {grid[-1]:g}")
-
-
 def table_of(output, name, columns, grid):
+    """The table that a case wrote as NAME.txt, whose scale must be the grid's points within a part in a million."""
     table = read_table(output.folder / f"{name}.txt", columns)
-    check_grid(table[columns[0]], grid, f"the scale of {name}.txt")
+    on_grid(table[columns[0]], grid, f"the scale of {name}.txt", relative=True)
     return table
 
 
@@ -118,9 +106,14 @@ def read(output, name):
     }
 
 
-def collect(outputs):
-    expected = {PREFIX + condition for condition in CONDITIONS}
+def collect_conditions(outputs, prefix, read, what):
+    """What read(output, name) makes of each case of condition_cases, by its condition; every condition must run."""
+    expected = {prefix + condition for condition in CONDITIONS}
     if set(outputs) != expected:
-        raise CharacterisationError(f"the ac sweep has the cases {sorted(outputs)}, not {sorted(expected)}")
-    return {name.removeprefix(PREFIX): read_case(name, output, lambda _: read(output, name))
+        raise CharacterisationError(f"the {what} sweep has the cases {sorted(outputs)}, not {sorted(expected)}")
+    return {name.removeprefix(prefix): read_case(name, output, lambda _: read(output, name))
             for name, output in outputs.items()}
+
+
+def collect(outputs):
+    return collect_conditions(outputs, PREFIX, read, "ac")

@@ -2,8 +2,8 @@
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import figures, on_grid, read_case, records, scaled
-from .tuning import IB_UA, typical
+from . import check, collect_cases, digits, figures, read_case, reference_case
+from .tuning import IB_UA, swept, typical
 
 PREFIX = "bias_"
 POINT_PREFIX = "bias_point_"
@@ -29,12 +29,6 @@ def cases(corners):
     return found + [Case(POINT_PREFIX + typical(corners), "bias_point.sp", "tt", 27)]
 
 
-def swept(stdout, tag, bias, names):
-    rows = records(stdout, tag, (bias, *names))
-    on_grid([row[0] * 1e6 for row in rows], IB_UA, f"{bias.upper()} of {tag}")
-    return [[row[index + 1] for row in rows] for index in range(len(names))]
-
-
 def read(stdout):
     vib1, vp, vn, idd_ib1 = swept(stdout, "bias_ib1", "ib1", ("vib1", "vp", "vn", "idd"))
     vib2, idd_ib2 = swept(stdout, "bias_ib2", "ib2", ("vib2", "idd"))
@@ -45,19 +39,14 @@ def read(stdout):
         "vib1_v": vib1,
         "vp_v": vp,
         "vn_v": vn,
-        "idd_ib1_ua": [scaled(value, 1e6) for value in idd_ib1],
+        "idd_ib1_ua": [digits(value, 1e6, 6) for value in idd_ib1],
         "vib2_v": vib2,
-        "idd_ib2_ua": [scaled(value, 1e6) for value in idd_ib2],
+        "idd_ib2_ua": [digits(value, 1e6, 6) for value in idd_ib2],
     }
 
 
 def collect(outputs):
-    section = {"ib_ua": list(IB_UA)}
-    for name, output in outputs.items():
-        if name.startswith(POINT_PREFIX):
-            continue
-        section[name.removeprefix(PREFIX)] = read_case(name, output, read)
-    return section
+    return {"ib_ua": list(IB_UA), **collect_cases(outputs, PREFIX, read, leave_out=POINT_PREFIX)}
 
 
 def point(stdout):
@@ -65,26 +54,10 @@ def point(stdout):
 
 
 def checks(section, outputs):
-    points = [name for name in outputs if name.startswith(POINT_PREFIX)]
-    if len(points) != 1:
-        raise CharacterisationError(f"the bias checks need one operating-point case, not {points}")
-    corner = points[0].removeprefix(POINT_PREFIX)
-    if corner not in section:
-        raise CharacterisationError(f"the bias sweep has no corner {corner} to check")
-    reference = read_case(points[0], outputs[points[0]], point)
+    case, corner = reference_case(outputs, POINT_PREFIX, section, "the bias checks")
+    reference = read_case(case, outputs[case], point)
     index = IB_UA.index(POINT_UA)
-
-    found = []
-    for key, name, unit, what, tolerance in CHECKED:
-        figure = section[corner][key][index]
-        found.append({
-            "name": f"bias.{key}",
-            "figure": figure,
-            "reference": reference[name],
-            "unit": unit,
-            "how": (f"{what} of the bias sweep at IB1 = IB2 = {POINT_UA} uA at {corner}, against a second "
-                    f"simulation of the operating point alone, in which the block's vdd pin has a probe of its own"),
-            "tolerance": tolerance,
-            "passed": abs(figure - reference[name]) <= tolerance,
-        })
-    return found
+    return [check(f"bias.{key}", section[corner][key][index], reference[name], unit,
+                  f"{what} of the bias sweep at IB1 = IB2 = {POINT_UA} uA at {corner}, against a second simulation "
+                  f"of the operating point alone, in which the block's vdd pin has a probe of its own", tolerance)
+            for key, name, unit, what, tolerance in CHECKED]

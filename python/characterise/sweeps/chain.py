@@ -2,7 +2,7 @@
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import figures, on_grid, read_case, records
+from . import check, collect_cases, figures, on_grid, read_case, records, reference_case
 
 PREFIX = "chain_"
 SINGLE_PREFIX = "chain_single_"
@@ -36,8 +36,7 @@ def read(stdout):
 
 
 def collect(outputs):
-    return {name.removeprefix(PREFIX): read_case(name, output, read)
-            for name, output in outputs.items() if not name.startswith(SINGLE_PREFIX)}
+    return collect_cases(outputs, PREFIX, read, leave_out=SINGLE_PREFIX)
 
 
 def single(stdout):
@@ -48,38 +47,17 @@ def single(stdout):
 
 
 def checks(section, outputs):
-    singles = [name for name in outputs if name.startswith(SINGLE_PREFIX)]
-    if len(singles) != 1:
-        raise CharacterisationError(f"the chain checks need one single-block case, not {singles}")
-    name = singles[0].removeprefix(SINGLE_PREFIX)
-    if name not in section:
-        raise CharacterisationError(f"the chain has no condition {name} to check")
-    reference = read_case(singles[0], outputs[singles[0]], single)
+    case, name = reference_case(outputs, SINGLE_PREFIX, section, "the chain checks")
+    reference = read_case(case, outputs[case], single)
     index = IB_UA.index(CHECK_UA)
-    gain = section[name]["gain"][index]
-    bandwidth = section[name]["bw_mhz"][index]
     expected_gain = reference["single_gain"] ** 2
     expected_bandwidth = reference["single_f1p5db"]
     return [
-        {
-            "name": "chain.gain",
-            "figure": gain,
-            "reference": expected_gain,
-            "unit": "1",
-            "how": (f"|Iz/Ip| of the chain at 1 kHz at {name} and IB1 = IB2 = {CHECK_UA} uA, against the square "
-                    f"of one block's |Iz/Ip| into 1 kOhm, within {GAIN_TOLERANCE * 100:g} %"),
-            "tolerance": GAIN_TOLERANCE * expected_gain,
-            "passed": abs(gain - expected_gain) <= GAIN_TOLERANCE * expected_gain,
-        },
-        {
-            "name": "chain.bw",
-            "figure": bandwidth,
-            "reference": expected_bandwidth,
-            "unit": "MHz",
-            "how": (f"-3 dB of the chain at {name} and IB1 = IB2 = {CHECK_UA} uA, against the frequency where one "
-                    f"block's |Iz/Ip| into 1 kOhm has fallen 1.5 dB, as two equal blocks in cascade would give, "
-                    f"within {BANDWIDTH_TOLERANCE * 100:g} %"),
-            "tolerance": BANDWIDTH_TOLERANCE * expected_bandwidth,
-            "passed": abs(bandwidth - expected_bandwidth) <= BANDWIDTH_TOLERANCE * expected_bandwidth,
-        },
+        check("chain.gain", section[name]["gain"][index], expected_gain, "1",
+              f"|Iz/Ip| of the chain at 1 kHz at {name} and IB1 = IB2 = {CHECK_UA} uA, against the square of one "
+              f"block's |Iz/Ip| into 1 kOhm, within {GAIN_TOLERANCE * 100:g} %", GAIN_TOLERANCE * expected_gain),
+        check("chain.bw", section[name]["bw_mhz"][index], expected_bandwidth, "MHz",
+              f"-3 dB of the chain at {name} and IB1 = IB2 = {CHECK_UA} uA, against the frequency where one block's "
+              f"|Iz/Ip| into 1 kOhm has fallen 1.5 dB, as two equal blocks in cascade would give, within "
+              f"{BANDWIDTH_TOLERANCE * 100:g} %", BANDWIDTH_TOLERANCE * expected_bandwidth),
     ]

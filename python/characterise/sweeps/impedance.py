@@ -3,8 +3,8 @@
 from ..errors import CharacterisationError
 from ..runner import SIGNOFF
 from ..signoff_run import NETLIST
-from . import read_case
-from .ac import CONDITIONS, check_grid, condition_cases, digits, log_grid, read_table
+from . import check, digits, read_case
+from .ac import collect_conditions, condition_cases, log_grid, table_of
 from .noise import netlist_fingers, operating_point, operating_point_lines, summed
 
 PREFIX = "impedance_"
@@ -25,8 +25,7 @@ def cases(corners, netlist=None):
 
 
 def read(output, name):
-    table = read_table(output.folder / f"{name}.txt", COLUMNS)
-    check_grid(table["frequency"], log_grid(START_HZ, STOP_HZ, PER_DECADE), f"the scale of {name}.txt")
+    table = table_of(output, name, COLUMNS, log_grid(START_HZ, STOP_HZ, PER_DECADE))
     for key in ("z_ohm", "x_ohm"):
         if any(value <= 0 for value in table[key]):
             raise CharacterisationError(f"{name}.txt has a {key} that is not above zero")
@@ -40,11 +39,7 @@ def read(output, name):
 
 
 def collect(outputs):
-    expected = {PREFIX + condition for condition in CONDITIONS}
-    if set(outputs) != expected:
-        raise CharacterisationError(f"the impedance sweep has the cases {sorted(outputs)}, not {sorted(expected)}")
-    return {name.removeprefix(PREFIX): read_case(name, output, lambda _: read(output, name))
-            for name, output in outputs.items()}
+    return collect_conditions(outputs, PREFIX, read, "impedance")
 
 
 # hand calculation
@@ -70,19 +65,11 @@ def output_resistance(op):
 
 
 def resistance_check(figure, reference, condition):
-    tolerance = TOLERANCE * reference
-    return {
-        "name": "output_resistance.z_1khz",
-        "figure": figure,
-        "reference": reference,
-        "unit": "MOhm",
-        "how": (f"|Z| at z at 1 kHz at {condition}, against the cascode M12 over the sink M14 in parallel with the "
-                f"cascode M20 over the mirror output M17, each gm ro ro_below + ro + ro_below with ro = 1/gds and "
-                f"M12's gmbs added to its gm, from the fingers' values printed by the same deck, within "
-                f"{TOLERANCE * 100:g} % of it"),
-        "tolerance": tolerance,
-        "passed": abs(figure - reference) <= tolerance,
-    }
+    return check("output_resistance.z_1khz", figure, reference, "MOhm",
+                 f"|Z| at z at 1 kHz at {condition}, against the cascode M12 over the sink M14 in parallel with the "
+                 f"cascode M20 over the mirror output M17, each gm ro ro_below + ro + ro_below with ro = 1/gds and "
+                 f"M12's gmbs added to its gm, from the fingers' values printed by the same deck, within "
+                 f"{TOLERANCE * 100:g} % of it", TOLERANCE * reference)
 
 
 def checks(section, outputs):

@@ -7,8 +7,8 @@ from pathlib import Path
 from ..errors import CharacterisationError
 from ..runner import ROOT, SIGNOFF
 from ..signoff_run import NETLIST
-from . import read_case
-from .ac import CONDITIONS, check_grid, condition_cases, digits, log_grid, number, read_table
+from . import check, digits, number, read_case
+from .ac import CONDITIONS, collect_conditions, condition_cases, log_grid, table_of
 
 PREFIX = "noise_"
 RECORD = ROOT / "designs" / "cccdta" / "cccdta.spice"
@@ -281,16 +281,8 @@ def integrated(frequencies, densities, stop):
     return math.sqrt(total)
 
 
-def condition_name(name):
-    condition = name.removeprefix(PREFIX)
-    if condition not in CONDITIONS:
-        raise CharacterisationError(f"the noise case {name} is at no condition of {sorted(CONDITIONS)}")
-    return condition
-
-
 def spectrum(output, name):
-    table = read_table(output.folder / f"{name}.txt", COLUMNS)
-    check_grid(table["frequency"], log_grid(START_HZ, STOP_HZ, PER_DECADE), f"the scale of {name}.txt")
+    table = table_of(output, name, COLUMNS, log_grid(START_HZ, STOP_HZ, PER_DECADE))
     if any(value <= 0 for value in table["onoise_spectrum"]):
         raise CharacterisationError(f"{name}.txt has a noise density that is not above zero")
     return table["frequency"], table["onoise_spectrum"]
@@ -312,11 +304,7 @@ def cases(corners, netlist=None):
 
 
 def collect(outputs):
-    expected = {PREFIX + condition for condition in CONDITIONS}
-    if set(outputs) != expected:
-        raise CharacterisationError(f"the noise sweep has the cases {sorted(outputs)}, not {sorted(expected)}")
-    return {condition_name(name): read_case(name, output, lambda _: read(output, name))
-            for name, output in outputs.items()}
+    return collect_conditions(outputs, PREFIX, read, "noise")
 
 
 # checks
@@ -334,35 +322,20 @@ def ngspice_total(stdout):
 
 
 def white_check(figure, reference, gammas, condition):
-    tolerance = WHITE_TOLERANCE * reference
-    return {
-        "name": "noise.white_density_z",
-        "figure": figure,
-        "reference": reference,
-        "unit": "pA/sqrt(Hz)",
-        "how": (f"density at z at {WHITE_HZ / 1e6:g} MHz at {condition}, against sqrt of the sum of 4kT gamma gm "
-                f"over the fingers of M14, M15, M4, M1, M16 and M17, each times the square of the fraction of its "
-                f"current that reaches z (M12, M11 and M20 as cascodes, M17/M16 as the mirror), with gamma "
-                f"{gammas[0]:.2f} to {gammas[1]:.2f} from the kit's thermal-noise model (rnoia, rnoib) at each "
-                f"finger's printed operating point, within {WHITE_TOLERANCE * 100:g} % of it"),
-        "tolerance": tolerance,
-        "passed": abs(figure - reference) <= tolerance,
-    }
+    return check("noise.white_density_z", figure, reference, "pA/sqrt(Hz)",
+                 f"density at z at {WHITE_HZ / 1e6:g} MHz at {condition}, against sqrt of the sum of 4kT gamma gm "
+                 f"over the fingers of M14, M15, M4, M1, M16 and M17, each times the square of the fraction of its "
+                 f"current that reaches z (M12, M11 and M20 as cascodes, M17/M16 as the mirror), with gamma "
+                 f"{gammas[0]:.2f} to {gammas[1]:.2f} from the kit's thermal-noise model (rnoia, rnoib) at each "
+                 f"finger's printed operating point, within {WHITE_TOLERANCE * 100:g} % of it",
+                 WHITE_TOLERANCE * reference)
 
 
 def integral_check(figure, reference, condition):
-    tolerance = INTEGRAL_TOLERANCE * reference
-    return {
-        "name": "noise.integral_1k_100meg",
-        "figure": figure,
-        "reference": reference,
-        "unit": "nA",
-        "how": (f"rms noise at z from 1 kHz to 100 MHz at {condition}, integrated over the written density as the "
-                f"sweep integrates it to 50 MHz, against ngspice's onoise_total of the same analysis, within "
-                f"{INTEGRAL_TOLERANCE * 100:g} % of it"),
-        "tolerance": tolerance,
-        "passed": abs(figure - reference) <= tolerance,
-    }
+    return check("noise.integral_1k_100meg", figure, reference, "nA",
+                 f"rms noise at z from 1 kHz to 100 MHz at {condition}, integrated over the written density as the "
+                 f"sweep integrates it to 50 MHz, against ngspice's onoise_total of the same analysis, within "
+                 f"{INTEGRAL_TOLERANCE * 100:g} % of it", INTEGRAL_TOLERANCE * reference)
 
 
 def checks(section, outputs):

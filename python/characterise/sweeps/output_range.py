@@ -2,10 +2,11 @@
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import figures, read_case
-from .ac import digits, read_table
+from . import check, digits, figures, on_grid, point_at, read_case, reference_case, relative
+from . import window as deviation_window
+from .ac import read_table
 from .gm_range import derivative
-from .tuning import WINDOW, typical
+from .tuning import typical, worst_chord
 
 PREFIX = "output_range_"
 RX_PREFIX = "output_rx_"
@@ -48,49 +49,17 @@ def table(output, name, table_name, node, source):
     path = output.folder / f"{name}_{table_name}.txt"
     columns = read_table(path, ("v-sweep", f"v({node})", f"i({source})"))
     voltages = [digits(value, 1, 6) for value in columns[f"v({node})"]]
-    expected = grid()
-    if len(voltages) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(voltages, expected)):
-        raise CharacterisationError(f"V({node}) of {path.name} does not run from {LOW_V:g} V to {HIGH_V:g} V "
-                                    f"in steps of {STEP_V:g} V")
+    on_grid(voltages, grid(), f"V({node}) of {path.name}")
     return voltages, columns[f"i({source})"]
 
 
-def worst_chord(chords):
-    """The chord of least margin to the specification's window; of equal ones, the first."""
-    low, high = WINDOW
-    return min(chords, key=lambda alpha: min(alpha - low, high - alpha))
-
-
 def vref_index(voltages):
-    found = [index for index, value in enumerate(voltages) if abs(value - VREF_V) < 1e-6]
-    if len(found) != 1:
-        raise CharacterisationError(f"the sweep has {len(found)} points at vref, where one is expected")
-    return found[0]
-
-
-def edge(voltages, deviations, start, step, limit, what):
-    """The voltage where a deviation first exceeds its limit, walking from start by step, interpolated linearly."""
-    index = start
-    while 0 <= index + step < len(voltages):
-        inside, outside = deviations[index], deviations[index + step]
-        if outside > limit:
-            fraction = (limit - inside) / (outside - inside)
-            return voltages[index] + fraction * (voltages[index + step] - voltages[index])
-        index += step
-    raise CharacterisationError(f"{what} holds up to the end of the sweep at {voltages[index]:g} V, so its range "
-                                f"is not found")
+    return point_at(voltages, VREF_V, "vref")
 
 
 def window(voltages, deviations, limit, what):
     """[low, high] in V around vref where the deviation stays within its limit."""
-    middle = vref_index(voltages)
-    return [digits(edge(voltages, deviations, middle, step, limit, what), 1, 6) for step in (-1, 1)]
-
-
-def relative(values, middle, what):
-    if not values[middle] > 0:
-        raise CharacterisationError(f"{what} at vref is {values[middle]}, not above zero")
-    return [abs(value / values[middle] - 1) for value in values]
+    return deviation_window(voltages, deviations, vref_index(voltages), limit, what)
 
 
 def curves(output, name):
@@ -103,7 +72,7 @@ def curves(output, name):
                                       ("z_n_down", -1, -span)):
         _, iz = table(output, name, table_name, "z", "vzs")
         chords.append([sign * (moved - still) / current for moved, still in zip(iz, rest)])
-    x_voltages, below = table(output, name, "x_below", "x", "vxs")
+    _, below = table(output, name, "x_below", "x", "vxs")
     _, above = table(output, name, "x_above", "x", "vxs")
     ix = [(low + high) / 2 for low, high in zip(below, above)]
     return {
@@ -145,28 +114,14 @@ def read(output, name):
 
 
 def collect(outputs):
-    return {name.removeprefix(PREFIX): read_case(name, output, lambda _, name=name, output=output: read(output, name))
+    return {name.removeprefix(PREFIX): read_case(name, output, lambda _: read(output, name))
             for name, output in outputs.items() if not name.startswith(RX_PREFIX)}
 
 
 def checks(section, outputs):
-    benches = [name for name in outputs if name.startswith(RX_PREFIX)]
-    if len(benches) != 1:
-        raise CharacterisationError(f"the output-range check needs one AC case, not {benches}")
-    corner = benches[0].removeprefix(RX_PREFIX)
-    if corner not in section:
-        raise CharacterisationError(f"the output-range sweep has no corner {corner} to check")
-    reference = read_case(benches[0], outputs[benches[0]], lambda stdout: figures(stdout, ["rx_1khz_mohm"]))
-    reference = reference["rx_1khz_mohm"]
-    figure = section[corner]["rx_at_vref_mohm"]
-    tolerance = RX_TOLERANCE * reference
-    return [{
-        "name": "output_range.rx_at_vref",
-        "figure": figure,
-        "reference": reference,
-        "unit": "MOhm",
-        "how": (f"-dV(x)/dIx at V(x) = vref from the DC sweep at {corner}, against |V(x)/Ix| at 1 kHz by the AC "
-                f"voltage method in a second simulation, within {RX_TOLERANCE * 100:g} %"),
-        "tolerance": tolerance,
-        "passed": abs(figure - reference) <= tolerance,
-    }]
+    name, corner = reference_case(outputs, RX_PREFIX, section, "the output-range check")
+    reference = read_case(name, outputs[name], lambda stdout: figures(stdout, ["rx_1khz_mohm"]))["rx_1khz_mohm"]
+    return [check("output_range.rx_at_vref", section[corner]["rx_at_vref_mohm"], reference, "MOhm",
+                  f"-dV(x)/dIx at V(x) = vref from the DC sweep at {corner}, against |V(x)/Ix| at 1 kHz by the AC "
+                  f"voltage method in a second simulation, within {RX_TOLERANCE * 100:g} %",
+                  RX_TOLERANCE * reference)]

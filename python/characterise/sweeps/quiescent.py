@@ -1,7 +1,7 @@
 """Input voltages with both inputs open, over temperature at every kit section of the corners."""
 
 from ..case import Case
-from . import on_grid, read_case, records
+from . import collect_cases, on_grid, records
 
 PREFIX = "quiescent_"
 TEMPERATURES = (-40, 0, 27, 85, 125)
@@ -22,7 +22,4 @@ def read(stdout):
 
 
 def collect(outputs):
-    section = {"temp_c": list(TEMPERATURES)}
-    for name, output in outputs.items():
-        section[name.removeprefix(PREFIX)] = read_case(name, output, read)
-    return section
+    return {"temp_c": list(TEMPERATURES), **collect_cases(outputs, PREFIX, read)}

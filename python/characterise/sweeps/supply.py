@@ -2,7 +2,7 @@
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import figures, read_case
+from . import collect_cases, figures
 
 PREFIX = "supply_"
 
@@ -25,4 +25,4 @@ def read(stdout):
 
 
 def collect(outputs):
-    return {name.removeprefix(PREFIX): read_case(name, output, read) for name, output in outputs.items()}
+    return collect_cases(outputs, PREFIX, read)

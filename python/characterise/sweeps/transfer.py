@@ -1,7 +1,7 @@
 """Iz into the 1 kOhm load against Ip and against In, at every corner."""
 
 from ..case import Case
-from . import on_grid, read_case, records, scaled
+from . import collect_cases, digits, on_grid, records
 
 PREFIX = "transfer_"
 INPUT_UA = [float(current) for current in range(-20, 21)]
@@ -14,7 +14,7 @@ def cases(corners):
 def currents(stdout, tag):
     rows = records(stdout, tag, ("in", "iz"))
     on_grid([current * 1e6 for current, _ in rows], INPUT_UA, f"the input of {tag}")
-    return [scaled(iz, 1e6) for _, iz in rows]
+    return [digits(iz, 1e6, 6) for _, iz in rows]
 
 
 def read(stdout):
@@ -26,4 +26,4 @@ def read(stdout):
 
 
 def collect(outputs):
-    return {name.removeprefix(PREFIX): read_case(name, output, read) for name, output in outputs.items()}
+    return collect_cases(outputs, PREFIX, read)

@@ -7,7 +7,7 @@ from ..case import Case
 from ..errors import CharacterisationError
 from ..runner import SIGNOFF
 from ..signoff_run import REPORT, read_report
-from . import figures, on_grid, power_law, read_case, records
+from . import check, figures, on_grid, power_law, read_case, records, reference_case
 
 PREFIX = "tuning_"
 BENCH_PREFIX = "rin_bench_"
@@ -113,17 +113,10 @@ def exponent_check(section, corner, figure):
     key, label, bias = FITTED[figure]
     fitted = section["fits"][corner][figure]["exponent"]
     slope = two_point_slope(section[corner][key])
-    return {
-        "name": f"tuning.{figure}_exponent",
-        "figure": fitted,
-        "reference": slope,
-        "unit": "1",
-        "how": (f"exponent of the power law fitted to {label} over {bias} from {IB_UA[0]:g} uA to {IB_UA[-1]:g} uA "
-                f"at {corner}, against the slope ln({label}({TWO_POINTS_UA[1]} uA) / {label}({TWO_POINTS_UA[0]} uA)) "
-                f"/ ln({TWO_POINTS_UA[1]} / {TWO_POINTS_UA[0]}) of the same sweep"),
-        "tolerance": EXPONENT_TOLERANCE,
-        "passed": abs(fitted - slope) <= EXPONENT_TOLERANCE,
-    }
+    return check(f"tuning.{figure}_exponent", fitted, slope, "1",
+                 f"exponent of the power law fitted to {label} over {bias} from {IB_UA[0]:g} uA to {IB_UA[-1]:g} uA "
+                 f"at {corner}, against the slope ln({label}({TWO_POINTS_UA[1]} uA) / {label}({TWO_POINTS_UA[0]} uA)) "
+                 f"/ ln({TWO_POINTS_UA[1]} / {TWO_POINTS_UA[0]}) of the same sweep", EXPONENT_TOLERANCE)
 
 
 def signoff_rp(report, corner):
@@ -160,16 +153,8 @@ def rp_check(section, outputs, corner, report):
                f"{missing}")
     else:
         how = f"Rp of the tuning sweep at IB1 = {RP_POINT_UA} uA at {corner}, against rp of the signoff report"
-    tolerance = RP_TOLERANCE * reference
-    return {
-        "name": "tuning.rp_at_20ua",
-        "figure": figure,
-        "reference": reference,
-        "unit": "kOhm",
-        "how": how + f", within {RP_TOLERANCE * 100:g} % of it",
-        "tolerance": tolerance,
-        "passed": abs(figure - reference) <= tolerance,
-    }
+    return check("tuning.rp_at_20ua", figure, reference, "kOhm", how + f", within {RP_TOLERANCE * 100:g} % of it",
+                 RP_TOLERANCE * reference)
 
 
 def bench_rp(stdout):
@@ -177,12 +162,7 @@ def bench_rp(stdout):
 
 
 def checks(section, outputs, report=None):
-    benches = [name for name in outputs if name.startswith(BENCH_PREFIX)]
-    if len(benches) != 1:
-        raise CharacterisationError(f"the tuning checks need one rin bench case, not {benches}")
-    corner = benches[0].removeprefix(BENCH_PREFIX)
-    if corner not in section:
-        raise CharacterisationError(f"the tuning sweep has no corner {corner} to check")
+    _, corner = reference_case(outputs, BENCH_PREFIX, section, "the tuning checks")
     if report is None:
         report = read_report(SIGNOFF / REPORT)
     return [exponent_check(section, corner, figure) for figure in FITTED] + [rp_check(section, outputs, corner, report)]
