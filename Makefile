@@ -65,7 +65,9 @@ datasheet: views venv symbol-picture
 symbol-picture: venv
 	PYTHONPATH=python $(VENV)/bin/python python/cccdta_xschem.py picture --out doc/cccdta_plots/cccdta_symbol.svg
 
-# Outside CI, the model's parameter file and its test's fixture from the committed characterisation
+# Outside CI, the model's parameter file and its test's fixture from the committed characterisation, and the
+# record of the model's check that the datasheet quotes
 .PHONY: model
 model: venv
 	PYTHONPATH=python $(VENV)/bin/python python/cccdta_model.py write
+	PYTHONPATH=python $(VENV)/bin/python python/cccdta_model.py check --record doc/cccdta_model_check.json

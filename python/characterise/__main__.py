@@ -3,12 +3,11 @@
 import argparse
 import importlib
 import json
-import subprocess
 import sys
 import time
 from datetime import datetime, timezone
 
-from . import runner, signoff_run
+from . import results, runner, signoff_run
 from .errors import CharacterisationError
 from .sweeps import MODULES, section_key
 
@@ -19,18 +18,10 @@ GENERATOR = "python -m characterise run (python/characterise/); generated, not t
 
 
 def commit_of_project(full=True):
-    completed = subprocess.run(["git", "-C", str(runner.ROOT), "rev-parse", "HEAD"], capture_output=True, text=True)
-    commit = completed.stdout.strip()
-    if completed.returncode != 0 or not signoff_run.COMMIT.match(commit):
-        raise CharacterisationError(f"the project's commit cannot be read: {completed.stderr.strip()}")
-
     # the results name this commit, so the code that ran must be the commit's own
-    changed = signoff_run.git(runner.ROOT, "status", "--porcelain", "--untracked-files=no").rstrip()
-    if full and changed:
-        raise CharacterisationError(
-            "a full run names the project's commit, and the checkout has uncommitted changes to tracked files: "
-            + ", ".join(line[3:] for line in changed.splitlines()))
-    return commit
+    if full:
+        return signoff_run.committed(runner.ROOT, "a full run names the project's commit, and the checkout")
+    return signoff_run.head(runner.ROOT)
 
 
 def load_module(name):
@@ -59,7 +50,6 @@ def run(workers, only, command):
     corners = runner.corners()
     commit = commit_of_project(full=not only)
     modules = {name: load_module(f"sweeps.{name}") for name in names}
-    results = None if only else load_module("results")
 
     data = {
         "generator": GENERATOR,
@@ -100,10 +90,8 @@ def run(workers, only, command):
     failed = [check for check in checks if not check["passed"]]
     for check in checks:
         unit = "" if check["unit"] == "1" else f" {check['unit']}"
-        tolerance = check["tolerance"]
-        tolerance = f"{tolerance:.3g}{unit}" if isinstance(tolerance, (int, float)) else str(tolerance)
         print(f"{'PASS' if check['passed'] else 'FAIL'}  {check['name']}: {check['figure']:.6g}{unit} against "
-              f"{check['reference']:.6g}{unit}, tolerance {tolerance}")
+              f"{check['reference']:.6g}{unit}, tolerance {check['tolerance']:.3g}{unit}")
     return 1 if failed else 0
 
 

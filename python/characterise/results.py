@@ -7,13 +7,14 @@ import re
 from datetime import date, datetime
 from pathlib import Path
 
+from sizing.runner import SECTIONS as KIT_SECTIONS
+
 from .errors import CharacterisationError
 
 SECTIONS = (
     "generator", "run", "signoff", "corners", "transfer", "tuning", "bias", "ac", "output_resistance",
     "gm_range", "noise", "supply", "quiescent", "offset", "chain", "output_range", "checks",
 )
-KIT_SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 
 COMMIT = re.compile(r"[0-9a-f]{40}")
 MD5 = re.compile(r"[0-9a-f]{32}")
@@ -294,7 +295,8 @@ def _check_offset(offset, path):
     for index, row in enumerate(rows):
         where = path + ["rows", index]
         _table(row, where)
-        _text(_get(row, "corner", where), where + ["corner"])
+        if _get(row, "corner", where) not in KIT_SECTIONS:
+            _fail(where + ["corner"], f"is not a section of the kit ({row['corner']!r})")
         _text(_get(row, "load", where), where + ["load"])
         for key in ("temp_c", "mean_ua", "sigma_ua"):
             _number(_get(row, key, where), where + [key])
@@ -310,15 +312,16 @@ def _check_checks(checks, path):
         _table(check, where)
         for key in ("name", "unit", "how"):
             _text(_get(check, key, where), where + [key])
-        for key in ("figure", "reference"):
-            _number(_get(check, key, where), where + [key])
-        tolerance = _get(check, "tolerance", where)
-        if isinstance(tolerance, str):
-            _text(tolerance, where + ["tolerance"])
-        else:
-            _number(tolerance, where + ["tolerance"])
-        if not isinstance(_get(check, "passed", where), bool):
-            _fail(where + ["passed"], "is not true or false")
+        figure, reference, tolerance = (_number(_get(check, key, where), where + [key])
+                                        for key in ("figure", "reference", "tolerance"))
+        if tolerance < 0:
+            _fail(where + ["tolerance"], "is negative")
+
+        # the verdict is recomputed, so a file cannot carry a pass that its own numbers refuse
+        passed = _get(check, "passed", where)
+        if passed is not (abs(figure - reference) <= tolerance):
+            _fail(where + ["passed"], f"is {passed!r}, where {figure} against {reference} within {tolerance} "
+                                      f"gives otherwise")
 
 
 def validate(data):

@@ -80,17 +80,24 @@ def case_text(case, netlist):
     return text
 
 
+def ngspice_output(text, folder, name):
+    """What ngspice printed for the deck, where a failed analysis, which ngspice can report without an error
+    prefix and then carry on after, fails as an error line does."""
+    stdout = run_ngspice(text, folder, name)
+    for line in stdout.splitlines():
+        if FAILURE_LINE.search(line):
+            raise SimulationError(line.strip())
+    return stdout
+
+
 def run_case(case, netlist, folder):
     """One case in the given folder; any failure names the case, its deck and the folder."""
     text = case_text(case, netlist)
     where = f"case {case.name} (deck {deck_path(case)}, folder {folder})"
     try:
-        stdout = run_ngspice(text, folder, case.name)
+        stdout = ngspice_output(text, folder, case.name)
     except SimulationError as error:
         raise CharacterisationError(f"{where} failed: {error}") from error
-    for line in stdout.splitlines():
-        if FAILURE_LINE.search(line):
-            raise CharacterisationError(f"{where} failed: {line.strip()}")
     return Output(stdout, Path(folder))
 
 

@@ -28,6 +28,23 @@ def git(folder, *arguments):
     return completed.stdout
 
 
+def head(folder):
+    commit = git(folder, "rev-parse", "HEAD").strip()
+    if not COMMIT.match(commit):
+        raise CharacterisationError(f"git gave {commit!r} as the commit of {folder}")
+    return commit
+
+
+def committed(folder, what):
+    """The commit of the checkout holding folder, which must have no uncommitted change to a tracked file."""
+    commit = head(folder)
+    changed = git(folder, "status", "--porcelain", "--untracked-files=no").rstrip()
+    if changed:
+        raise CharacterisationError(f"{what} has uncommitted changes to tracked files: "
+                                    + ", ".join(line[3:] for line in changed.splitlines()))
+    return commit
+
+
 def read_report(path):
     try:
         data = json.loads(Path(path).read_text())
@@ -69,14 +86,7 @@ def copy(source, target=SIGNOFF, now=None):
     if report.get("verdict") != "PASS":
         raise CharacterisationError(f"{report_path} has the verdict {report.get('verdict')!r}, not PASS")
 
-    commit = git(source, "rev-parse", "HEAD").strip()
-    if not COMMIT.match(commit):
-        raise CharacterisationError(f"git gave {commit!r} as the commit of {source}")
-    changed = git(source, "status", "--porcelain", "--untracked-files=no").rstrip()
-    if changed:
-        raise CharacterisationError(
-            f"the checkout holding {source} has uncommitted changes to tracked files: "
-            + ", ".join(line[3:] for line in changed.splitlines()))
+    commit = committed(source, f"the checkout holding {source}")
     check_inputs(report, report_path, git(source, "rev-parse", "--show-toplevel").strip())
 
     # signoff writes report.json last, so its time is the run's

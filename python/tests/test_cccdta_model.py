@@ -1,11 +1,14 @@
+import hashlib
 import json
 import math
 import shutil
+from datetime import date
 from pathlib import Path
 
 import pytest
 
 import cccdta_model as model
+from characterise import runner
 from characterise.sweeps import tuning
 from stitchcells_faults import apply_patch
 
@@ -376,6 +379,13 @@ def test_garbled_parameter_line_fails(tmp_path):
         model.read_parameters(path)
 
 
+def test_parameter_set_twice_fails(tmp_path):
+    path = tmp_path / "params.spice"
+    path.write_text(model.PARAMETERS.read_text() + "+ rz=1\n")
+    with pytest.raises(model.ModelError, match="rz is set twice"):
+        model.read_parameters(path)
+
+
 def test_paths_fixture_of_another_netlist_fails():
     with pytest.raises(model.ModelError, match="not of the characterised"):
         model.read_paths(model.PATHS, "nokit0000000000000000000000000000")
@@ -435,3 +445,34 @@ def test_model_ignoring_ib2_fails_at_5_and_50_ua(tmp_path, reference):
     assert not gm["IB2 50 uA"]["passed"]
     assert gm["IB2 20 uA"]["passed"]
     assert all(item["passed"] for item in rows_of(rows, "rp_kohm").values())
+
+
+def test_a_failed_analysis_that_ngspice_carries_on_after_fails_the_model_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "run_ngspice", lambda text, folder, name: "doAnalyses: TRAN:  Timestep too small\n"
+                        "simulation(s) aborted\nrp = 2000\n")
+    with pytest.raises(model.ModelError, match="ngspice failed on tuning: simulation\\(s\\) aborted"):
+        model.run("* deck\n.end\n", tmp_path, "tuning")
+
+
+# the record of the check that the datasheet quotes
+
+def test_worst_errors_take_the_greatest_of_each_figure_in_either_order():
+    small = model.row("rp_kohm", "IB1 5 uA", 1.01, 1.0)
+    large = model.row("rp_kohm", "IB1 50 uA", 0.97, 1.0)
+    other = model.row("gm_ms", "IB2 5 uA", 1.02, 1.0)
+    assert model.worst_errors([small, large, other]) == [large, other]
+    assert model.worst_errors([large, small, other]) == [large, other]
+    assert model.worst_errors([other, small, large]) == [other, large]
+
+
+def test_check_record_counts_the_misses_and_hashes_its_inputs():
+    rows = [model.row("rp_kohm", "IB1 5 uA", 1.01, 1.0), model.row("rp_kohm", "IB1 50 uA", 1.2, 1.0),
+            model.row("x_end_ix_ua_change", "V(x) low 0.554 V", 0.52, 0.79, 0.179, "uA")]
+    record = model.check_record(rows, today=date(2000, 1, 2))
+    assert (record["date"], record["figures"], record["passed"]) == ("2000-01-02", 3, 1)
+    assert record["worst"] == [
+        {"figure": "rp_kohm", "point": "IB1 50 uA", "error": "+20.00 %", "passed": False},
+        {"figure": "x_end_ix_ua_change", "point": "V(x) low 0.554 V", "error": "-0.270 uA", "passed": False}]
+    assert record["inputs"]["designs/cccdta/cccdta_model_params.spice"] == \
+        hashlib.md5(model.PARAMETERS.read_bytes()).hexdigest()
+    json.dumps(record)

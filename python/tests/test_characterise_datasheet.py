@@ -164,8 +164,13 @@ FAULTS = {
     "window low above high": (assign(["gm_range", "tt_27", "within_10pct_mv"], [20.0, 19.0]), "low end above"),
     "window of three ends": (assign(["gm_range", "tt_27", "within_1pct_mv"], [-5.0, 0.0, 5.0]), "pair"),
     "negative sigma": (assign(["offset", "rows", 0, "sigma_ua"], -0.001), "negative"),
+    "offset row at a corner name": (assign(["offset", "rows", 10, "corner"], "tt_cold"), "not a section of the kit"),
     "figure as text": (assign(["supply", "tt", "idd_ua"], "180"), "not a number"),
     "check without passed": (remove(["checks", 0, "passed"]), "passed: is missing"),
+    "check passed past its tolerance": (assign(["checks", 0, "figure"], 2.87), "checks.0.passed: is True"),
+    "check failed within its tolerance": (assign(["checks", 1, "figure"], 24.5), "checks.1.passed: is False"),
+    "check tolerance as text": (assign(["checks", 0, "tolerance"], "30%"), "not a number"),
+    "check tolerance negative": (assign(["checks", 1, "tolerance"], -0.5), "negative"),
 }
 
 
@@ -498,3 +503,45 @@ def test_the_committed_datasheet_is_the_one_its_results_give(tmp_path, monkeypat
     for name in plots.NAMES:
         png = f"{name}.png"
         assert (plots_out / png).read_bytes() == (doc / "cccdta_plots" / png).read_bytes(), png
+
+
+def test_bias_tables_find_20_ua_within_rounding(tmp_path):
+    data = fixture()
+    index = data["bias"]["ib_ua"].index(20.0)
+    data["bias"]["ib_ua"][index] = 20.0 + 1e-10
+    status, out = generate(tmp_path, data)
+    assert status == 0
+    assert "IB1 = IB2 = 20 uA (uA)" in out.read_text()
+
+
+# the record of the model's check
+
+def test_model_check_quotes_the_committed_record():
+    found = datasheet.model_check(datasheet.MODEL_CHECK, datasheet.MODEL_PARAMETERS, "test run")
+    assert "166 of 166 figures within their tolerance" in found["model_check_sentence"]
+    assert "   * - ``bw_n_mhz``\n     - +3.10 %\n     - IB1 50 uA" in found["model_check_table"]
+
+
+def test_model_check_refuses_a_record_of_other_parameters(tmp_path):
+    parameters = tmp_path / "params.spice"
+    parameters.write_text(datasheet.MODEL_PARAMETERS.read_text().replace("+ rz=", "+ rz=1", 1))
+    with pytest.raises(CharacterisationError, match="not of .*params.spice as it is now"):
+        datasheet.model_check(datasheet.MODEL_CHECK, parameters, "test run")
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: None,
+    lambda record: "{",
+    lambda record: json.dumps({key: value for key, value in record.items() if key != "worst"}),
+    lambda record: json.dumps({**record, "worst": []}),
+    lambda record: json.dumps({**record, "worst": [{"figure": "rp_kohm"}]}),
+    lambda record: json.dumps({**record, "figures": "many"}),
+    lambda record: json.dumps({**record, "inputs": {name: digest for name, digest in list(record["inputs"].items())[1:]}}),
+])
+def test_model_check_refuses_a_missing_or_garbled_record(tmp_path, change):
+    text = change(json.loads(datasheet.MODEL_CHECK.read_text()))
+    path = tmp_path / "check.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacterisationError, match="check record"):
+        datasheet.model_check(path, datasheet.MODEL_PARAMETERS, "test run")

@@ -2,8 +2,6 @@ import hashlib
 import json
 import math
 import subprocess
-import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -447,9 +445,7 @@ def quick_run(tmp_path, monkeypatch):
     monkeypatch.setattr(cli.runner, "corners", lambda: {"tt": {"section": "tt", "temp_c": 27}})
     monkeypatch.setattr(cli, "MODULES", ("supply",))
     monkeypatch.setattr(cli, "commit_of_project", lambda full=True: "1" * 40)
-    results = types.ModuleType("characterise.results")
-    results.write = lambda path, data: written.update({path: data})
-    monkeypatch.setitem(sys.modules, "characterise.results", results)
+    monkeypatch.setattr(cli.results, "write", lambda path, data: written.update({path: data}))
     return written
 
 

@@ -19,6 +19,11 @@ def section_key(module):
     return KEYS.get(module, module)
 
 
+def points(currents_ua):
+    """Bias currents in uA as the list of points in A that a deck's foreach takes."""
+    return " ".join(f"{current:g}e-6" for current in currents_ua)
+
+
 def number(text, line):
     try:
         value = float(text)

@@ -2,7 +2,7 @@
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import check, collect_cases, digits, figures, read_case, reference_case
+from . import check, collect_cases, digits, figures, points, read_case, reference_case
 from .tuning import IB_UA, swept, typical
 
 PREFIX = "bias_"
@@ -23,8 +23,7 @@ CHECKED = (
 
 
 def cases(corners):
-    points = " ".join(f"{current:g}e-6" for current in IB_UA)
-    found = [Case(PREFIX + name, "bias.sp", corner["section"], corner["temp_c"], {"points": points})
+    found = [Case(PREFIX + name, "bias.sp", corner["section"], corner["temp_c"], {"points": points(IB_UA)})
              for name, corner in corners.items()]
     return found + [Case(POINT_PREFIX + typical(corners), "bias_point.sp", "tt", 27)]
 

@@ -2,7 +2,7 @@
 
 from ..case import Case
 from ..errors import CharacterisationError
-from . import check, collect_cases, figures, on_grid, read_case, records, reference_case
+from . import check, collect_cases, figures, on_grid, points, read_case, records, reference_case
 
 PREFIX = "chain_"
 SINGLE_PREFIX = "chain_single_"
@@ -20,8 +20,7 @@ BANDWIDTH_TOLERANCE = 0.25
 
 
 def cases(corners):
-    points = " ".join(f"{current:g}e-6" for current in IB_UA)
-    return [Case(PREFIX + CONDITION, "chain.sp", SECTION, TEMPERATURE, {"points": points}),
+    return [Case(PREFIX + CONDITION, "chain.sp", SECTION, TEMPERATURE, {"points": points(IB_UA)}),
             Case(SINGLE_PREFIX + CONDITION, "chain_single.sp", SECTION, TEMPERATURE, {"ib": f"{CHECK_UA:g}u"})]
 
 

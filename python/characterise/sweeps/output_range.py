@@ -28,15 +28,21 @@ GM_TOLERANCES = {"x_within_1pct_v": 0.01, "x_within_10pct_v": 0.1}
 # checks: 1 / (dIx/dVx) at vref against |Vx/Ix| at 1 kHz by the AC method
 RX_TOLERANCE = 0.05
 
+# the windows whose overlap is the range of an output
+RANGE_WINDOWS = {"z": ("z_chord_within_1pct_v", "z_rest_within_0p1ua_v"),
+                 "x": ("x_within_1pct_v", "x_line_within_0p1ua_v")}
+
+
+def params(case):
+    """The fields of the deck for the case, which writes each table as CASE_TABLE.txt."""
+    fields = {"low": f"{LOW_V:g}", "high": f"{HIGH_V:g}", "step": f"{STEP_V:g}", "span": f"{SPAN_UA:g}u",
+              "below": f"{VREF_V - NUDGE_MV / 1000:g}", "above": f"{VREF_V + NUDGE_MV / 1000:g}"}
+    return fields | {table: f"{case}_{table}.txt" for table in Z_TABLES + X_TABLES}
+
 
 def cases(corners):
-    found = []
-    for name, corner in corners.items():
-        case = PREFIX + name
-        params = {"low": f"{LOW_V:g}", "high": f"{HIGH_V:g}", "step": f"{STEP_V:g}", "span": f"{SPAN_UA:g}u",
-                  "below": f"{VREF_V - NUDGE_MV / 1000:g}", "above": f"{VREF_V + NUDGE_MV / 1000:g}"}
-        params.update({table: f"{case}_{table}.txt" for table in Z_TABLES + X_TABLES})
-        found.append(Case(case, "output_range.sp", corner["section"], corner["temp_c"], params))
+    found = [Case(PREFIX + name, "output_range.sp", corner["section"], corner["temp_c"], params(PREFIX + name))
+             for name, corner in corners.items()]
     return found + [Case(RX_PREFIX + typical(corners), "output_rx.sp", "tt", 27)]
 
 
@@ -111,6 +117,17 @@ def read(output, name):
         "x_line_within_0p1ua_v": line_window,
         "rx_at_vref_mohm": digits(-1 / slope / 1e6, 1, 6),
     }
+
+
+def output_ends(entry, pin):
+    """[low, high] of V(z) or V(x) where every window of the pin holds: the greatest low end and the least high
+    end, which must hold vref."""
+    keys = RANGE_WINDOWS[pin]
+    low = max(entry[key][0] for key in keys)
+    high = min(entry[key][1] for key in keys)
+    if not low < VREF_V < high:
+        raise CharacterisationError(f"the output range of {pin}, {low} V to {high} V, does not hold vref")
+    return [low, high]
 
 
 def collect(outputs):

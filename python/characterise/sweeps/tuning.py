@@ -7,7 +7,7 @@ from ..case import Case
 from ..errors import CharacterisationError
 from ..runner import SIGNOFF
 from ..signoff_run import REPORT, read_report
-from . import check, figures, on_grid, power_law, read_case, records, reference_case
+from . import check, figures, on_grid, points, power_law, read_case, records, reference_case
 
 PREFIX = "tuning_"
 BENCH_PREFIX = "rin_bench_"
@@ -35,8 +35,7 @@ def typical(corners):
 
 
 def cases(corners):
-    points = " ".join(f"{current:g}e-6" for current in IB_UA)
-    found = [Case(PREFIX + name, "tuning.sp", corner["section"], corner["temp_c"], {"points": points})
+    found = [Case(PREFIX + name, "tuning.sp", corner["section"], corner["temp_c"], {"points": points(IB_UA)})
              for name, corner in corners.items()]
     return found + [Case(BENCH_PREFIX + typical(corners), "benches/rin.sp", "tt", 27)]
 

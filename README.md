@@ -22,7 +22,7 @@ Nothing under `build/` is committed. Two builds of the same sources write the sa
 | `make mc` | outside CI: the 500-sample Monte Carlo of the block's offset Iz at the seven corners of the specification, standalone and chained, in `MC_WORKERS` parallel workers (2 unless set), each running ngspice in a folder of its own under `build/mc/`. It writes the samples to `build/mc/samples.json` and the report `doc/cccdta_mc.rst` (see below) |
 | `make characterise` | outside CI: copies the extracted netlist and `report.json` of the last `make signoff` (`build/signoff/cccdta/`) and runs the sweeps of the datasheet on it in `CHARACTERISE_WORKERS` workers (2 unless set), writing `doc/cccdta_characterisation.json` (see `python/characterise/README.md`); the run of f092315 took 333 s of wall time on two cores |
 | `make datasheet` | redraws the layout picture, the symbol picture (`make symbol-picture`) and the plots, and writes `doc/cccdta_datasheet.rst` from the committed results, without simulating |
-| `make model` | writes the Verilog-A model's parameter file `designs/cccdta/cccdta_model_params.spice` and the model test's fixture `tests/fixtures/cccdta_model/transistor_level.json` from the committed characterisation and `tests/fixtures/cccdta_model/paths.json`, without simulating |
+| `make model` | writes the Verilog-A model's parameter file `designs/cccdta/cccdta_model_params.spice` and the model test's fixture `tests/fixtures/cccdta_model/transistor_level.json` from the committed characterisation and `tests/fixtures/cccdta_model/paths.json`, then runs the model's check and writes its count and worst errors, with the md5 of each file the check read, to `doc/cccdta_model_check.json`, which the datasheet quotes and refuses once any of those files has changed |
 | `python/cccdta_model.py measure --netlist build/characterise/signoff/cccdta.spice` | outside CI: the input impedances and path gains over IB1 at tt 27 C that the model's poles are fitted to, into `tests/fixtures/cccdta_model/paths.json` (6 s on one core) |
 | `python/cccdta_model.py check` | compiles the model and prints every figure of it against the transistor level |
 | `tools/area_bench.sh` | outside CI: the area of seven transistors against the kit's Magic generator, reported in `doc/mos_area.rst` |

@@ -47,6 +47,6 @@ unit in its key.
 | `offset` | `source` (the title of the Monte Carlo report it is read from), `samples`, and `rows`, each `{"corner", "temp_c", "load", "mean_ua", "sigma_ua"}` |
 | `chain` | condition to `ib_ua` (5, 20, 50, the IB1 and IB2 of both blocks), `gain` (\|Iz/Ip\| at 1 kHz, z of the first block into p of the second, whose z runs through 1 kOhm to vref) and `bw_mhz` (its -3 dB frequency) |
 | `output_range` | corner to `v_v` (the forced voltage of `z` or `x`, 0 to 1.8 V), `alpha_worst` (the worst of the four chords of +-10 uA at Ip and In with `z` forced), `iz_rest_ua` (Iz with the inputs open), `gm_ms` and `ix_ua` (with `x` forced and Vz at vref +- 1 mV), the windows `z_chord_within_1pct_v`, `z_rest_within_0p1ua_v`, `x_within_1pct_v`, `x_within_10pct_v` and `x_line_within_0p1ua_v` (Ix within 0.1 uA of its line through vref with the slope -1 / Rx), each `[low, high]` in V around vref, and `rx_at_vref_mohm` (-dV(x)/dIx at vref) |
-| `checks` | a list of `{"name", "figure", "reference", "unit", "how", "tolerance", "passed"}`, one for each kind of figure compared with a hand calculation or a second simulation |
+| `checks` | a list of `{"name", "figure", "reference", "unit", "how", "tolerance", "passed"}`, one for each kind of figure compared with a hand calculation or a second simulation; the tolerance is a number in the figure's unit, and `passed` must be what \|figure - reference\| <= tolerance gives |
 
 A condition is named `SECTION_TEMP`, for example `tt_27`, `tt_125` or `ss_125`.
