@@ -73,8 +73,8 @@ nfet diffusion lies within 15 um of a tap row or the ring, which is what LU.2 as
 of tiles is taller than 16.01 um. An nfet tile keeps its own clearance box against the tap (the
 box where a ring of its own would stand), and an n-well keeps the 0.13 um of difftap.11 from it.
 Two tiles side by side stand 0.3 um apart, the metal 3 space that an nfet array draws up to its
-edge, and two n-wells of different nets stand the 1.27 um of nwell.2a apart, across a tap row as
-well as beside each other. That is why the third row stands 0.72 um higher than its tap row alone
+edge, and two n-wells stand the 1.27 um of nwell.2a apart, whatever their nets, since the wells are
+never merged, across a tap row as well as beside each other. That is why the third row stands 0.72 um higher than its tap row alone
 would put it, clear of the ``vdd`` well below.
 
 The sources of the sinks, the tail and M28 are on ``vss`` and reach the tap rows through the
@@ -115,10 +115,9 @@ whose spans share an x take one column, and the columns of a net that share none
 horizontal metal 5 trunk. The router in ``src/blocks/wire.rs`` tries each net in turn, the nets with
 most tracks first, and places a stack, column or trunk only where it keeps its layer's spacing to
 every shape of another net already drawn. A net that finds no room is wired first on the next
-try. When the tries run out, the tracks under the keep-out below land at their other end, for one
-net and then for both, until every net is wired. With every array a dummy shorter at its right end
-(the planted fault ``end_dummy_removed`` of the primitives) the wiring still finds no room for ``x``,
-so that fault is judged on the sweep alone.
+try, and the build fails once every net has had that turn. With every array a dummy shorter at its
+right end (the planted fault ``end_dummy_removed`` of the primitives) the wiring finds no room for
+``fp``, so that fault is judged on the sweep alone.
 
 No via 3, metal 4 or metal 5 runs over the channel rows of M14 and M15. A track that runs under
 them lands its stack at its wider end outside them, which in the sink array is the end that holds

@@ -153,10 +153,6 @@ fn cut_joins(layer: Layer) -> Option<(&'static [Layer], Layer)> {
     }
 }
 
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
-}
-
 fn find(parent: &mut [usize], mut i: usize) -> usize {
     while parent[i] != i {
         parent[i] = parent[parent[i]];
@@ -182,7 +178,7 @@ pub fn nets(layout: &Layout) -> Vec<Option<usize>> {
             let same = layer_i == layer_j && is_conductor(layer_i) && rect_i.touches(&rect_j);
             let cut = |cut: Layer, other: Layer| {
                 cut_joins(cut).is_some_and(|(below, above)| {
-                    (below.contains(&other) || other == above) && overlaps(&rect_i, &rect_j)
+                    (below.contains(&other) || other == above) && rect_i.overlaps(&rect_j)
                 })
             };
             if same || cut(layer_i, layer_j) || cut(layer_j, layer_i) {

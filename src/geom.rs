@@ -77,7 +77,6 @@ impl Rect {
         )
     }
 
-    /// True where the two share area or an edge
     /// The area the two share, if any
     pub fn intersection(&self, other: &Rect) -> Option<Rect> {
         let shared = Rect {
@@ -94,6 +93,7 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// True where the two share area or an edge
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }

@@ -158,10 +158,6 @@ fn centre_text(rect: &Rect) -> String {
     )
 }
 
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
-}
-
 fn point_in(rect: &Rect, x: Nm, y: Nm) -> bool {
     rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1
 }
@@ -204,7 +200,7 @@ fn label_names(
 /// Gates crossing each strip, sorted left to right
 fn gates_of(strip: &Rect, polys: &[(usize, Rect)], errors: &mut Vec<String>) -> Vec<(usize, Rect)> {
     let mut gates = Vec::new();
-    for &(index, poly) in polys.iter().filter(|(_, p)| overlaps(p, strip)) {
+    for &(index, poly) in polys.iter().filter(|(_, p)| p.overlaps(strip)) {
         if poly.y0 >= strip.y0 || poly.y1 <= strip.y1 {
             errors.push(format!(
                 "the poly at {poly} ends on the diffusion at {strip} instead of crossing it"
@@ -382,7 +378,7 @@ pub fn inspect(layout: &Layout) -> Result<Report, Vec<String>> {
             let region = Rect::new(pair[0], strip.y0, pair[1], strip.y1);
             let held: BTreeSet<NetId> = licons
                 .iter()
-                .filter(|(_, cut)| overlaps(cut, &region))
+                .filter(|(_, cut)| cut.overlaps(&region))
                 .map(|(net, _)| *net)
                 .collect();
             let net = match held.len() {

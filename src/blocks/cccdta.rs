@@ -246,7 +246,6 @@ struct Tile {
     cell: Cell,
     pins: Vec<Pin>,
     kind: MosKind,
-    body: &'static str,
     /// The box that taps and other tiles keep out of: the inner edge of a
     /// ring for nfet cores, the n-well for a pfet tile
     keep: Rect,
@@ -264,11 +263,11 @@ impl Tile {
     }
 }
 
-/// Space between the keep boxes of two tiles side by side: n-wells of
-/// different nets keep the well spacing, anything else the metal 3
-/// spacing with room to spare
+/// Space between the keep boxes of two tiles side by side: two n-wells
+/// keep the well spacing, since they are never merged, anything else the
+/// metal 3 spacing with room to spare
 fn tile_space(a: &Tile, b: &Tile) -> Nm {
-    if a.kind == MosKind::Pfet && b.kind == MosKind::Pfet && a.body != b.body {
+    if a.kind == MosKind::Pfet && b.kind == MosKind::Pfet {
         NWELL_SPACE
     } else {
         TILE_GAP
@@ -389,7 +388,6 @@ fn build_tile(spec: &TileSpec, all: &[Group]) -> Result<Tile, String> {
         cell,
         pins,
         kind: spec.kind,
-        body: spec.body,
         keep,
         clear,
     })
@@ -436,57 +434,6 @@ fn channel_rows(core: &Cell, drains: &[&str]) -> Vec<Rect> {
         }
     }
     rows
-}
-
-/// Area of the union of `rects`, in nm2
-fn union_area(rects: &[Rect]) -> i128 {
-    let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
-    xs.sort_unstable();
-    xs.dedup();
-    let mut area = 0i128;
-    for pair in xs.windows(2) {
-        let (a, b) = (pair[0], pair[1]);
-        let mut spans: Vec<(Nm, Nm)> = rects.iter().filter(|r| r.x0 <= a && b <= r.x1).map(|r| (r.y0, r.y1)).collect();
-        spans.sort_unstable();
-        let mut covered = 0i128;
-        let mut reach = Nm::MIN;
-        for (y0, y1) in spans {
-            let start = y0.max(reach);
-            if y1 > start {
-                covered += (y1 - start) as i128;
-            }
-            reach = reach.max(y1);
-        }
-        area += covered * (b - a) as i128;
-    }
-    area
-}
-
-/// Metal 1 to metal 5 of `net` over the channels of the device with gate
-/// `gate` and drain `drain`, in um2, each layer counted once. A device or
-/// net that the cell does not hold is an error.
-pub fn metal_over(cell: &Cell, (gate, drain): (&str, &str), net: &str) -> Result<f64, String> {
-    let channels = channels_beside(cell, Some(gate), &[drain]);
-    if channels.is_empty() {
-        return Err(format!("no channel under {gate} beside a column of {drain}"));
-    }
-    if !cell.shapes.iter().any(|s| s.net.as_deref() == Some(net)) {
-        return Err(format!("no shape of net {net}"));
-    }
-    let mut total = 0i128;
-    for layer in [Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
-        let over: Vec<Rect> = cell
-            .net_shapes(net, layer)
-            .flat_map(|s| channels.iter().filter_map(move |c| s.rect.intersection(c)))
-            .collect();
-        total += union_area(&over);
-    }
-    Ok(total as f64 / 1e6)
-}
-
-/// True when two loads differ by at most `share` of the greater
-pub fn balanced(a: f64, b: f64, share: f64) -> bool {
-    (a - b).abs() <= share * a.max(b)
 }
 
 /// A metal 5 plate on vss over the channels that the wiring keeps clear,
@@ -673,30 +620,6 @@ pub fn cell() -> Result<Cell, String> {
         rect: outer.met1_sides()[1],
     });
 
-    // a track that runs under a keep-out lands its stack beside it, at its
-    // wider end first and at the other one if the net finds no room there
-    let ends: Vec<Option<(Rect, Rect)>> = pins
-        .iter()
-        .map(|pin| {
-            let area = clear.iter().find(|area| pin.rect.overlaps(area))?;
-            let left = Rect::new(pin.rect.x0, pin.rect.y0, area.x0.max(pin.rect.x0), pin.rect.y1);
-            let right = Rect::new(area.x1.min(pin.rect.x1), pin.rect.y0, pin.rect.x1, pin.rect.y1);
-            Some(if left.width() >= right.width() { (left, right) } else { (right, left) })
-        })
-        .collect();
-    let landed = |flipped: &[String]| -> Vec<Pin> {
-        pins.iter()
-            .zip(&ends)
-            .map(|(pin, end)| match end {
-                Some((wider, other)) => Pin {
-                    rect: if flipped.contains(&pin.net) { *other } else { *wider },
-                    ..pin.clone()
-                },
-                None => pin.clone(),
-            })
-            .collect()
-    };
-
     // signal wiring over the tiles, the nets with most tracks first
     let bounds = outer.extent();
     let mut nets: Vec<String> = Vec::new();
@@ -708,42 +631,20 @@ pub fn cell() -> Result<Cell, String> {
     nets.sort_by_key(|net| std::cmp::Reverse(pins.iter().filter(|p| &p.net == net).count()));
 
     // A net that finds no room is wired first on the next try, so that the
-    // nets drawn before it no longer stand in its way. When that runs out,
-    // the tracks under a keep-out land at their other end, for one net and
-    // then for more, until one choice of ends wires every net.
-    let movable: Vec<&String> = nets
-        .iter()
-        .filter(|net| ends.iter().zip(&pins).any(|(end, pin)| end.is_some() && &pin.net == *net))
-        .collect();
-    let mut choices: Vec<u32> = (0..1u32 << movable.len()).collect();
-    choices.sort_by_key(|mask| mask.count_ones());
-    let mut first_error = None;
-    let mut done = None;
-    'choices: for mask in choices {
-        let flipped: Vec<String> = movable
-            .iter()
-            .enumerate()
-            .filter(|(i, _)| mask & (1 << i) != 0)
-            .map(|(_, net)| (*net).clone())
-            .collect();
-        let landed_pins = landed(&flipped);
-        let mut order = nets.clone();
-        for _ in 0..=order.len() {
-            match wire(&block, &landed_pins, &order, bounds, &clear) {
-                Ok(wiring) => {
-                    done = Some(wiring);
-                    break 'choices;
+    // nets drawn before it no longer stand in its way
+    let mut tries = 0;
+    let (wired, labels) = loop {
+        match wire(&block, &pins, &nets, bounds, &clear) {
+            Ok(done) => break done,
+            Err((failed, message)) => {
+                tries += 1;
+                if tries > nets.len() {
+                    return Err(message);
                 }
-                Err((failed, message)) => {
-                    first_error.get_or_insert(message);
-                    let net = order.remove(failed);
-                    order.insert(0, net);
-                }
+                let net = nets.remove(failed);
+                nets.insert(0, net);
             }
         }
-    }
-    let Some((wired, labels)) = done else {
-        return Err(first_error.unwrap_or_else(|| "no net to wire".to_string()));
     };
     for (net, (layer, rect)) in labels {
         block.add_pin(&net, layer, rect);
@@ -765,6 +666,57 @@ pub fn cell() -> Result<Cell, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Area of the union of `rects`, in nm2
+    fn union_area(rects: &[Rect]) -> i128 {
+        let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+        xs.sort_unstable();
+        xs.dedup();
+        let mut area = 0i128;
+        for pair in xs.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            let mut spans: Vec<(Nm, Nm)> = rects.iter().filter(|r| r.x0 <= a && b <= r.x1).map(|r| (r.y0, r.y1)).collect();
+            spans.sort_unstable();
+            let mut covered = 0i128;
+            let mut reach = Nm::MIN;
+            for (y0, y1) in spans {
+                let start = y0.max(reach);
+                if y1 > start {
+                    covered += (y1 - start) as i128;
+                }
+                reach = reach.max(y1);
+            }
+            area += covered * (b - a) as i128;
+        }
+        area
+    }
+
+    /// Metal 1 to metal 5 of `net` over the channels of the device with gate
+    /// `gate` and drain `drain`, in um2, each layer counted once. A device or
+    /// net that the cell does not hold is an error.
+    fn metal_over(cell: &Cell, (gate, drain): (&str, &str), net: &str) -> Result<f64, String> {
+        let channels = channels_beside(cell, Some(gate), &[drain]);
+        if channels.is_empty() {
+            return Err(format!("no channel under {gate} beside a column of {drain}"));
+        }
+        if !cell.shapes.iter().any(|s| s.net.as_deref() == Some(net)) {
+            return Err(format!("no shape of net {net}"));
+        }
+        let mut total = 0i128;
+        for layer in [Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
+            let over: Vec<Rect> = cell
+                .net_shapes(net, layer)
+                .flat_map(|s| channels.iter().filter_map(move |c| s.rect.intersection(c)))
+                .collect();
+            total += union_area(&over);
+        }
+        Ok(total as f64 / 1e6)
+    }
+
+    /// True when two loads differ by at most `share` of the greater
+    fn balanced(a: f64, b: f64, share: f64) -> bool {
+        (a - b).abs() <= share * a.max(b)
+    }
 
     /// Mean unit position of each device and its units in each row agree
     fn shares_centroid(array: &DeviceArray, a: char, b: char) -> bool {

@@ -11,7 +11,7 @@
 use std::collections::BTreeSet;
 
 use crate::cell::{Cell, Device};
-use crate::geom::{snap_down, Nm, Rect};
+use crate::geom::{snap_down, um_text, Nm, Rect};
 use crate::prims::guard_ring::{clearance, enclose};
 use crate::prims::mos::{contact_stack, ContactRows, Mos, ParamError, END_SD, INNER_SD, STRAP_WIDTH, TAP_WIDTH};
 use crate::route::{landing_width, strap, via_stack, Axis};
@@ -178,7 +178,7 @@ impl DeviceArray {
         if l > self.unit.l {
             return Err(param(
                 "dummy l",
-                format!("{} um is longer than the unit's {} um", l as f64 / 1000.0, self.unit.l as f64 / 1000.0),
+                format!("{} um is longer than the unit's {} um", um_text(l), um_text(self.unit.l)),
             ));
         }
         if l != self.unit.l {
