@@ -727,3 +727,83 @@ netlists of the testbench) and by comparing the model with the transistor level.
      - None yet. The characterisation's ac, impedance and gm range sweeps would need the bias
        currents as a second axis.
      - None. The datasheet's section "Verilog-A model" states it.
+
+Review of the characterisation, model and layout code
+------------------------------------------------------
+
+Three helpers each read one part of the code written for the dense layout, the characterisation,
+the symbol and the model (the Rust layout code, the characterisation's runner, results and
+datasheet, and the model with the xschem views) on 2026-12-25, looking for code written twice, code
+more complicated than it needs to be, work in the wrong place and faults. The rows below are the
+faults. The code written twice was merged in the same change and needs no row. A characterisation
+run after the merge of the sweeps' code gave the same figures as run f092315, and every GDS, LEF and
+SPICE view was byte-identical after the layout code's change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The results file's check took any ``passed`` flag and a tolerance as text. The synthetic
+       case carried a pass 5 MOhm from its reference with a tolerance of 0.5 MOhm.
+     - medium
+     - The verdict is recomputed on every load and write, and the tolerance must be a number.
+     - ``python/tests/test_characterise_datasheet.py``, the malformed files "check passed past
+       its tolerance", "check failed within its tolerance", "check tolerance as text" and "check
+       tolerance negative".
+   * - C2
+     - The model's decks did not fail on a line such as ``simulation(s) aborted``, after which
+       ngspice carries on and echoes the values of the previous plot.
+     - medium
+     - The characterisation's runner and the model share one run of ngspice that fails on those
+       lines.
+     - ``python/tests/test_cccdta_model.py``, a failed analysis that ngspice carries on after.
+   * - C3
+     - The worst errors of the model's check were typed into the datasheet's template, so a new
+       ``make model`` would have left them stale with no test to notice.
+     - medium
+     - ``make model`` writes them to ``doc/cccdta_model_check.json`` with the md5 of the model,
+       its wrapper, its parameters and the fixture, and the datasheet refuses a record of other
+       files.
+     - ``python/tests/test_characterise_datasheet.py``, a record of other parameters and a
+       missing or garbled record.
+   * - C4
+     - Two pfet tiles on the same body would stand 0.3 um apart, where nwell.2a asks 1.27 um
+       since the wells are never merged. The block holds no such pair.
+     - medium
+     - Every pair of n-wells keeps 1.27 um.
+     - None for the case itself, which the block does not draw. Signoff's DRC of the block.
+   * - C5
+     - The datasheet's bias tables found 20 uA by exact equality, so an axis point of
+       20.0000000001 uA stopped it with a traceback.
+     - low
+     - The tables take the point the characteristics find, within 1e-9 uA.
+     - ``python/tests/test_characterise_datasheet.py``, 20 uA within rounding.
+   * - C6
+     - The model's parameter file kept the last of a name set twice, and the datasheet's range of
+       an output did not need to hold ``vref``.
+     - low
+     - The parameter file's one reader refuses a name set twice, and the model and datasheet
+       share one range of an output that must hold ``vref``.
+     - ``python/tests/test_cccdta_model.py``, a parameter set twice and a range that misses
+       ``vref``.
+   * - C7
+     - With a planted fault that leaves no room for a net, the block took 60 s to fail, trying
+       every choice of track ends, and named a keep-out as an empty rectangle.
+     - low
+     - The router lands a track beside the keep-out itself, at its wider end, and reports the
+       keep-out's area.
+     - A build with ``tests/faults/end_dummy_removed.patch`` applied failed in 9.8 s naming
+       ``fp`` (2026-12-25, outside CI), and ``src/blocks/wire.rs``'s test of two tracks that
+       meet only under a keep-out.
+   * - C8
+     - The xschem testbench holds a copy of the dc bench's control block, and only its alpha_p
+       chords are compared with the bench. Its alpha_n and linearity error could drift.
+     - low
+     - None yet. The three figures agreed exactly in the helper's run.
+     - None.
