@@ -115,9 +115,11 @@ whose spans share an x take one column, and the columns of a net that share none
 horizontal metal 5 trunk. The router in ``src/blocks/wire.rs`` tries each net in turn, the nets with
 most tracks first, and places a stack, column or trunk only where it keeps its layer's spacing to
 every shape of another net already drawn. A net that finds no room is wired first on the next
-try, and the build fails once every net has had that turn. With every array a dummy shorter at its
-right end (the planted fault ``end_dummy_removed`` of the primitives) the wiring finds no room for
-``fp``, so that fault is judged on the sweep alone.
+try. When the tries run out, the tracks under the keep-out below land at their other end, for one
+net and then for both, until every net is wired. The block itself wires at the first choice of
+ends, but the planted fault ``p_n_short`` needs the other end of a track to be wired at all. With
+every array a dummy shorter at its right end (the planted fault ``end_dummy_removed`` of the
+primitives) the wiring still finds no room for ``x``, so that fault is judged on the sweep alone.
 
 No via 3, metal 4 or metal 5 runs over the channel rows of M14 and M15. A track that runs under
 them lands its stack at its wider end outside them, which in the sink array is the end that holds

@@ -737,7 +737,9 @@ datasheet, and the model with the xschem views) on 2026-12-25, looking for code 
 more complicated than it needs to be, work in the wrong place and faults. The rows below are the
 faults. The code written twice was merged in the same change and needs no row. A characterisation
 run after the merge of the sweeps' code gave the same figures as run f092315, and every GDS, LEF and
-SPICE view was byte-identical after the layout code's change.
+SPICE view was byte-identical after the layout code's change. One proposal, to move the trimming of
+tracks under a keep-out into the router and drop the search over track ends, kept the block's views
+byte-identical but left the planted fault ``p_n_short`` unwired, so it was taken back (row C7).
 
 .. list-table::
    :header-rows: 1
@@ -793,14 +795,15 @@ SPICE view was byte-identical after the layout code's change.
      - ``python/tests/test_cccdta_model.py``, a parameter set twice and a range that misses
        ``vref``.
    * - C7
-     - With a planted fault that leaves no room for a net, the block took 60 s to fail, trying
-       every choice of track ends, and named a keep-out as an empty rectangle.
+     - With a planted fault that leaves no room for a net, the block takes 56 s to fail, trying
+       every choice of track ends, and a keep-out was named as an empty rectangle in the message.
      - low
-     - The router lands a track beside the keep-out itself, at its wider end, and reports the
-       keep-out's area.
-     - A build with ``tests/faults/end_dummy_removed.patch`` applied failed in 9.8 s naming
-       ``fp`` (2026-12-25, outside CI), and ``src/blocks/wire.rs``'s test of two tracks that
-       meet only under a keep-out.
+     - The keep-out now reports its own area. The search over track ends stays, because the
+       planted fault ``p_n_short`` is wired only at another choice of ends. Its build failed
+       without the search in the clean-clone CI of 673d695, so the fault was not judged.
+     - A build with ``tests/faults/end_dummy_removed.patch`` applied failed in 55.9 s naming
+       ``x``, and one with ``p_n_short.patch`` built in 13.7 s (2026-12-25, outside CI).
+       Signoff's faults stage of the block.
    * - C8
      - The xschem testbench holds a copy of the dc bench's control block, and only its alpha_p
        chords are compared with the bench. Its alpha_n and linearity error could drift.

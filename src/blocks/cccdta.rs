@@ -620,6 +620,30 @@ pub fn cell() -> Result<Cell, String> {
         rect: outer.met1_sides()[1],
     });
 
+    // a track that runs under a keep-out lands its stack beside it, at its
+    // wider end first and at the other one if the net finds no room there
+    let ends: Vec<Option<(Rect, Rect)>> = pins
+        .iter()
+        .map(|pin| {
+            let area = clear.iter().find(|area| pin.rect.overlaps(area))?;
+            let left = Rect::new(pin.rect.x0, pin.rect.y0, area.x0.max(pin.rect.x0), pin.rect.y1);
+            let right = Rect::new(area.x1.min(pin.rect.x1), pin.rect.y0, pin.rect.x1, pin.rect.y1);
+            Some(if left.width() >= right.width() { (left, right) } else { (right, left) })
+        })
+        .collect();
+    let landed = |flipped: &[String]| -> Vec<Pin> {
+        pins.iter()
+            .zip(&ends)
+            .map(|(pin, end)| match end {
+                Some((wider, other)) => Pin {
+                    rect: if flipped.contains(&pin.net) { *other } else { *wider },
+                    ..pin.clone()
+                },
+                None => pin.clone(),
+            })
+            .collect()
+    };
+
     // signal wiring over the tiles, the nets with most tracks first
     let bounds = outer.extent();
     let mut nets: Vec<String> = Vec::new();
@@ -631,20 +655,42 @@ pub fn cell() -> Result<Cell, String> {
     nets.sort_by_key(|net| std::cmp::Reverse(pins.iter().filter(|p| &p.net == net).count()));
 
     // A net that finds no room is wired first on the next try, so that the
-    // nets drawn before it no longer stand in its way
-    let mut tries = 0;
-    let (wired, labels) = loop {
-        match wire(&block, &pins, &nets, bounds, &clear) {
-            Ok(done) => break done,
-            Err((failed, message)) => {
-                tries += 1;
-                if tries > nets.len() {
-                    return Err(message);
+    // nets drawn before it no longer stand in its way. When that runs out,
+    // the tracks under a keep-out land at their other end, for one net and
+    // then for more, until one choice of ends wires every net.
+    let movable: Vec<&String> = nets
+        .iter()
+        .filter(|net| ends.iter().zip(&pins).any(|(end, pin)| end.is_some() && &pin.net == *net))
+        .collect();
+    let mut choices: Vec<u32> = (0..1u32 << movable.len()).collect();
+    choices.sort_by_key(|mask| mask.count_ones());
+    let mut first_error = None;
+    let mut done = None;
+    'choices: for mask in choices {
+        let flipped: Vec<String> = movable
+            .iter()
+            .enumerate()
+            .filter(|(i, _)| mask & (1 << i) != 0)
+            .map(|(_, net)| (*net).clone())
+            .collect();
+        let landed_pins = landed(&flipped);
+        let mut order = nets.clone();
+        for _ in 0..=order.len() {
+            match wire(&block, &landed_pins, &order, bounds, &clear) {
+                Ok(wiring) => {
+                    done = Some(wiring);
+                    break 'choices;
                 }
-                let net = nets.remove(failed);
-                nets.insert(0, net);
+                Err((failed, message)) => {
+                    first_error.get_or_insert(message);
+                    let net = order.remove(failed);
+                    order.insert(0, net);
+                }
             }
         }
+    }
+    let Some((wired, labels)) = done else {
+        return Err(first_error.unwrap_or_else(|| "no net to wire".to_string()));
     };
     for (net, (layer, rect)) in labels {
         block.add_pin(&net, layer, rect);

@@ -119,19 +119,6 @@ impl Index {
         })
     }
 
-    /// The part of a track beside the keep-out it runs under, its wider end
-    fn beside_keep_out(&self, pin: &Pin) -> Pin {
-        let Some(area) = self.keepouts.iter().map(|k| k.rect).find(|area| pin.rect.overlaps(area)) else {
-            return pin.clone();
-        };
-        let left = Rect::new(pin.rect.x0, pin.rect.y0, area.x0.max(pin.rect.x0), pin.rect.y1);
-        let right = Rect::new(area.x1.min(pin.rect.x1), pin.rect.y0, pin.rect.x1, pin.rect.y1);
-        Pin {
-            rect: if left.width() >= right.width() { left } else { right },
-            ..pin.clone()
-        }
-    }
-
     pub fn clear_all(&self, shapes: &[Shape]) -> bool {
         shapes
             .iter()
@@ -224,8 +211,6 @@ pub fn route_net(index: &mut Index, net: &str, pins: &[Pin], bounds: Rect, trunk
     if pins.is_empty() {
         return Err(format!("net {net} has no track to land on"));
     }
-    let pins: Vec<Pin> = pins.iter().map(|pin| index.beside_keep_out(pin)).collect();
-    let pins = pins.as_slice();
     // one column for all when their spans overlap
     let lo = pins.iter().map(|p| span(p).0).max().expect("a pin");
     let hi = pins.iter().map(|p| span(p).1).min().expect("a pin");
@@ -435,8 +420,8 @@ mod tests {
         }
         assert!(index.clear(Layer::Met4, &Rect::new(4000, 0, 4330, 5000), "a"));
         assert!(index.clear(Layer::Met3, &Rect::new(100, 100, 3000, 400), "a"));
-        // a track under the keep-out lands its column beside it
-        let pins = [Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(0, 1000, 7000, 1330) }];
+        // a track that ends at the keep-out's edge lands its column outside it
+        let pins = [Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(4000, 1000, 7000, 1330) }];
         let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), false).unwrap();
         assert!(wiring.shapes.iter().filter(|s| s.layer == Layer::Met4).all(|s| s.rect.x0 >= 4000));
     }
@@ -445,18 +430,5 @@ mod tests {
     fn a_net_with_no_track_fails() {
         let mut index = Index::new(&Cell::new("t"));
         assert!(route_net(&mut index, "a", &[], Rect::new(0, 0, 1, 1), false).is_err());
-    }
-
-    #[test]
-    fn tracks_that_meet_only_under_a_keep_out_are_wired_beside_it() {
-        let mut index = Index::new(&Cell::new("t"));
-        index.keep_out(Rect::new(0, 0, 4000, 4000));
-        let pins = [
-            Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(0, 1000, 7000, 1330) },
-            Pin { net: "a".into(), layer: Layer::Met3, rect: Rect::new(-3000, 6000, 2000, 6330) },
-        ];
-        let wiring = route_net(&mut index, "a", &pins, Rect::new(-10_000, -10_000, 20_000, 20_000), false).unwrap();
-        let keep = Rect::new(0, 0, 4000, 4000);
-        assert!(wiring.shapes.iter().all(|s| !s.rect.overlaps(&keep) || s.layer == Layer::Met3));
     }
 }
